@@ -1,0 +1,49 @@
+# rowcharge build and checks
+
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+export PDK := ihp-sg13g2
+export SPICE_USERINIT_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
+
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+
+.PHONY: all netlists unit test signoff channel trim-noisy clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# Netlist one leaf schematic as a subcircuit
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1' \
+	  -o $(abspath $(@D)) -N $(notdir $@) $< > $(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; exit 1; }
+
+# Unit tests of the measurement, trim and detector code
+unit:
+	$(PYTHON) -m pytest -v tests
+
+# Every configuration in signoff/, whole
+signoff: netlists
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+# The project's test command
+test: unit signoff
+
+# The channel at tt with its figures
+channel: netlists
+	signoff sim signoff/rowcharge.toml channel --corner tt
+
+# Run one block deck at tt from the project root
+block-%: netlists
+	@mkdir -p build/blocks
+	cd build/blocks && ngspice -b ../../benches/blocks/$*.spice 2>&1 | tee $*.log
+
+clean:
+	rm -rf build

@@ -1,0 +1,138 @@
+CSA loop gain, charge response and operating point
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../../build/netlist/csa.spice
+.param vdd=3.3 cdet=3p idark=1n tctl=1n
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vref vref 0 1.0
+ib ib_csa 0 dc 10u
+
+* detector stand-in with 100 ns collection
+cdet in 0 {cdet}
+idet in 0 dc 0 pwl(0 0 1u 0 1.001u 10n 1.1u 10n 1.101u 0 51u 0 51.001u 150n 51.1u 150n 51.101u 0)
+idark in 0 dc {idark}
+vtest test 0 dc 2.0 pwl(0 2.0 101u 2.0 101.001u 1.98)
+
+* reset stand-in, 10 nS from (CSA_OUT - VREF) into IN plus the dark current
+* The control goes through a buffered RC, so the charge run can freeze the reset by
+* making cctl large and read exact step heights.
+ectl sense 0 fb 0 1
+rctl sense ctl 1k
+cctl ctl 0 {tctl/1k}
+gk 0 in ctl vref 10n
+ik 0 in dc {idark}
+
+x1 in test out fb ib_csa vdd 0 csa
+
+* loop break for Tian's method
+vi fb out dc 0 ac 0
+ii 0 fb dc 0 ac 0
+ifoll 0 x1.highz dc 0 ac 0
+
+* CSA_OUT loads: Cd to the shaper virtual ground, monitor input, wiring
+cd fb 0 1p
+cmon fb 0 30f
+cwire fb 0 50f
+
+.nodeset v(in)=2.7 v(out)=1.0
+
+.control
+set num_threads=1
+
+* operating point
+op
+let isupply = -i(vdd)
+echo "csa: vdd current (uA)"
+print isupply*1e6
+print v(in) v(out) v(x1.highz) v(x1.fold) v(x1.nb) v(x1.nc) v(ib_csa)
+print @n.x1.xm1.nsg13_hv_pmos[ids] @n.x1.xm1.nsg13_hv_pmos[gm] @n.x1.xm1.nsg13_hv_pmos[cgg]
+print @n.x1.xm3.nsg13_hv_nmos[ids] @n.x1.xm4.nsg13_hv_pmos[ids] @n.x1.xm5.nsg13_hv_nmos[ids]
+print @n.x1.xm5.nsg13_hv_nmos[gm] @n.x1.xm5.nsg13_hv_nmos[gmb]
+let power_uw = isupply*vdd*1e6
+print power_uw
+
+* loop gain at Cdet 0, 5p and 10p
+foreach c 1e-18 5e-12 10e-12
+  alter cdet c = $c
+  alter @vi[acmag] = 1
+  alter @ii[acmag] = 0
+  ac dec 40 10 1g
+  let tv = -v(out)/v(fb)
+  set first = $curplot
+  alter @vi[acmag] = 0
+  alter @ii[acmag] = 1
+  ac dec 40 10 1g
+  let ti = i(vi)/(1 - i(vi))
+  let tv = {$first}.tv
+  let loop = (tv*ti - 1)/(tv + ti + 2)
+  let loopdb = db(loop)
+  let loopph = 180/pi*cph(loop)
+  meas ac fc when loopdb=0
+  meas ac phc find loopph at=fc
+  let pm_deg = 180 + phc
+  let dc_loop = loopdb[0]
+  echo "cdet=$c crossover_hz=$&fc pm_deg=$&pm_deg loop_dc_db=$&dc_loop"
+  destroy all
+end
+
+* follower pole, current driven into the high-impedance node
+alter @vi[acmag] = 0
+alter @ii[acmag] = 0
+alter @ifoll[acmag] = 1
+ac dec 40 1e5 1g
+let follower_db = db(v(out)/v(x1.highz))
+let follower_ref = follower_db[0] - 3
+meas ac follower_pole when follower_db=follower_ref
+alter @ifoll[acmag] = 0
+
+* output swing at 3.0 V, open-loop gain at 10 kHz for several baselines
+alter vdd dc = 3.0
+alter @vi[acmag] = 1
+foreach level 0.9 1.0 1.5 1.8 1.9 2.0
+  alter vref dc = $level
+  op
+  echo "swing at 3.0 V: baseline $level V"
+  print v(out) v(in) v(x1.highz)
+  ac lin 1 10k 10k
+  let gain_ol_db = db(v(out)/v(in))
+  print gain_ol_db
+end
+alter @vi[acmag] = 0
+alter vdd dc = {vdd}
+alter vref dc = 1.0
+
+* charge response at 3 pF with the reset frozen, so the step height is exact
+alter cdet c = 3p
+alter cctl c = 1
+tran 1n 150u 0 2n
+foreach start 1u 51u 101u
+  let t0 = $start
+  let tb = t0 - 0.5u
+  let tp = t0 + 2u
+  meas tran base avg v(out) from=$&tb to=$&t0
+  meas tran peak max v(out) from=$&t0 to=$&tp
+  let step = peak - base
+  let lo = base + 0.1*step
+  let hi = base + 0.9*step
+  meas tran t10 when v(out)=lo rise=1 from=$&t0
+  meas tran t90 when v(out)=hi rise=1 from=$&t0
+  let rise_ns = (t90 - t10)*1e9
+  let step_mv = step*1e3
+  echo "event at $start: step_mv=$&step_mv rise_ns=$&rise_ns"
+end
+echo "charge: 1 fC at 1u and 15 fC at 51u from the detector (100 ns), 1.018 fC at 101u through Cinj (1 ns edge)"
+
+* decay with the reset stand-in active
+alter cctl c = 1e-12
+tran 1n 100u 0 2n
+meas tran base avg v(out) from=50.5u to=51u
+meas tran peak max v(out) from=51u to=53u
+let decay_level = base + (peak - base)/exp(1)
+meas tran t_decay when v(out)=decay_level fall=1 from=52u
+let tau_us = (t_decay - 51.1u)*1e6
+echo "reset stand-in: decay_tau_us=$&tau_us"
+.endc
+.end

@@ -1,0 +1,34 @@
+* Test board around the channel
+
+* Deck parameters used here: code (TRIM[4:0]), vth (volts), mon_en (0 or 1)
+.param bit4={floor(code/16)} bit3={floor(code/8)-2*floor(code/16)} bit2={floor(code/4)-2*floor(code/8)}
+.param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
+
+* Supply and reference
+vvdd vdd 0 {vdd}
+iiref vdd iref 5u
+
+* Drive the pins through a tester's source impedance
+vtrim4 trim4_drive 0 {vdd*bit4}
+vtrim3 trim3_drive 0 {vdd*bit3}
+vtrim2 trim2_drive 0 {vdd*bit2}
+vtrim1 trim1_drive 0 {vdd*bit1}
+vtrim0 trim0_drive 0 {vdd*bit0}
+rtrim4 trim4_drive trim4 1k
+rtrim3 trim3_drive trim3 1k
+rtrim2 trim2_drive trim2 1k
+rtrim1 trim1_drive trim1 1k
+rtrim0 trim0_drive trim0 1k
+vmon_en mon_en_drive 0 {vdd*mon_en}
+rmon_en mon_en_drive mon_en 1k
+vvth vth_drive 0 {vth}
+rvth vth_drive vth 1k
+cvth vth 0 10p
+rtest test_drive test 50
+
+* Loads: pad and probe on MON, next gate on HIT
+cmon mon 0 10p
+chit hit 0 50f
+
+* Detector on IN
+xdetector in event detector

@@ -1,0 +1,21 @@
+linearity: SHAPER_OUT peak for 1, 2, 4, 8 and 15 fC from the detector (100 ns collection, 3 pF, 1 nA DC), noise off
+.param cdet=3p idark=1n tcoll=100n shot_noise=0 noise_current=1n noise_step=10n noise_resistor=0
+.param code=12 vth=2.5 mon_en=0 charge=1f
+.include benches/detector.spice
+.include spice/rowcharge.spice
+.include benches/board.spice
+vevent event 0 pwl(0 0 5u 0 5.001u {charge/tcoll*1e6} {5u+tcoll} {charge/tcoll*1e6} {5.001u+tcoll} 0)
+vtest test_drive 0 1.65
+xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon rowcharge
+.control
+set num_threads=1
+save xdut.shaper_out
+foreach charge 1f 2f 4f 8f 15f
+  alterparam charge = $charge
+  reset
+  tran 5n 12u
+  wrdata linearity_$charge.txt v(xdut.shaper_out)
+  destroy all
+end
+.endc
+.end

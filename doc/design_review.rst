@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan of the channel was reviewed before design by reviewers who saw only the
+requirements and the plan, and who worked concrete cases through it. A second reading
+of the plan added the cases S1 to S3. Each row gives the failing case, its severity,
+the fix that the design carries, and the test or run that covers it. A row whose test
+is not built yet says so, and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At 1 nA with shot noise on, one decay a code and a fit from 60 % to 20 % of the
+       peak, the noise low-passed by tau_f gives 13 to 17 % error a fit, and the
+       repeating trrandom noise biases every code alike.
+     - Serious
+     - The CI trim bench keeps 1 nA DC with its noise off. The servo rate is at most
+       0.01/tau_f. The product trim averages a set number of decays a code and fits
+       only below 0.3 of 2nUT.
+     - Rows tau_trimmed and tau_trimmed_corners; ``tests/test_trim.py`` (25 noisy
+       decays within 1.5 %, a listed miss, see S3). The noisy trim run is not built yet.
+   * - R2
+     - Rows with mismatch samples run at tt only, so the trim at the DAC's ends
+       (ss_hot, ff_cold) was never judged.
+     - Serious
+     - Each such row has a twin without samples at every corner.
+     - Rows tau_trimmed_corners, baseline_shift_corners, linearity_corners.
+   * - R3
+     - With tau0 = 0.5 us the peak lands at 1090 to 1150 ns, on the 1100 ns limit.
+     - Serious
+     - tau0 is set from a delay budget so that the peak is 1.0 us after the detector
+       current starts, where peaking_ns is measured from.
+     - Row peaking_time (bench channel).
+   * - R4
+     - A mirror-loaded replica passes its tail-node charge into PZ_OUT, 0.8 to 2.4 %
+       of linearity error.
+     - Serious
+     - Single-ended replica with tail N Ik, PZ_OUT on the VREF-gated drain only, the
+       other drain on VDD, and a copy of N Ik/2 for DC balance, built from the pair's
+       unit devices.
+     - Rows linearity and linearity_corners; the extracted core is not drawn yet.
+   * - R5
+     - At 0 nA the .noise resistor 2kT/(q Idark) divides by zero; at a fixed 27 C it
+       overstates the noise by 14 % at 70 C.
+     - Serious
+     - The resistor is placed only when Idark is above zero, and kT uses the run
+       temperature.
+     - Rows baseline_shift (0 nA point); ``tests/test_detector.py`` at 0 nA, 0 C and
+       70 C.
+   * - R6
+     - A pad and probe on CSA_OUT pull the follower pole under the crossover, and
+       SHAPER_OUT hides tau_f.
+     - Serious
+     - A monitor buffer drives the MON pad, on only with MON_EN.
+     - The trim bench reads MON with a 10 pF load.
+   * - R7
+     - An integrating servo returns the mean signal current, so ten 15 fC events at
+       20 us sink SHAPER_OUT by about 35 mV and a following 1.5 fC event is lost.
+     - Serious
+     - The servo follows a fall of CSA_OUT at its full rate and a rise at 1/20 of it.
+     - Row hit_count (the event train ends with that burst and a 1.5 fC event).
+   * - R8
+     - The ENC budget did not add up (142 to 190 e, terms missing).
+     - Minor
+     - Budget rebooked term by term.
+     - Rows enc and enc_stretch; the table of noise contributions is not built yet.
+   * - R9
+     - Stage 1 inverts, so HIT would fire on the wrong polarity.
+     - Minor
+     - Stage 2 also inverts.
+     - Row hit_count.
+   * - R10
+     - A signed shift or undershoot fails a max-only row when negative.
+     - Minor
+     - shift_mv and undershoot_pct are magnitudes; the reset window is 300 us.
+     - Rows baseline_shift and reset_stability; ``tests/test_measure.py``.
+   * - R11
+     - With VTH 10 mV above the baseline the release point lies within the comparator
+       offset.
+     - Minor
+     - VTH starts at the baseline plus 30 mV.
+     - The datasheet's threshold range (not written yet).
+   * - R12
+     - M4 has only the input device's VSG across it.
+     - Minor
+     - Check its saturation in the crossing run at ff, 3.0 V, 70 C.
+     - Crossing runs, not run yet.
+   * - R13
+     - CI time was underestimated (130 CPU minutes).
+     - Minor
+     - The plan states it, and one ss_hot trim run is timed.
+     - The CI wall time in the closing record of each run.
+   * - R14
+     - Ballistic deficit was overstated.
+     - Minor
+     - Plan corrected.
+     - No test; the detector model's 100 ns collection is in every bench.
+   * - S1
+     - The trim measures each code right after the code changes. A step from code 0 to
+       16 raises Ik by half while M4 still sources the old Ik/2, so CSA_OUT sits about
+       23 mV high and the pair's conductance is 11 % low for the 20 ms that the slow
+       servo needs. The search keeps bit 4 and ends at 9.17 us.
+     - Serious
+     - The product trim waits for the MON baseline to settle after every code change.
+       The CI bench starts each code from its operating point, which stands for a
+       settled part.
+     - Trim rows (settled). The live change from code 0 to 16 in the recorded noisy
+       trim is not built yet.
+   * - S2
+     - The pair returns at most Ik/2, 7 fC in 20 us at 0.7 nA, while each burst event
+       brings 15 fC, so CSA_OUT climbs 8 fC an event and saturates near the tenth.
+     - Serious
+     - Cf and Ik are doubled (100 fF, about 1.4 nA), with Cd = 1 pF and the replica
+       scaled alike. tau_f, the stage-1 swing and C1 do not change.
+     - Row hit_count (burst of ten 15 fC events).
+   * - S3
+     - 25 decays are too few for the 6 % limit. With 2.8 nA of current noise at IN the
+       trim reads 2.5 % rms, so a part whose best code is 18 can end at code 15.
+     - Serious
+     - The product trim averages 100 decays a code on silicon.
+     - ``tests/test_trim.py``: 25 decays at 1 nA miss 1.5 % over eight seeds (listed),
+       and a search with 100 noisy decays at 2.8 nA lands inside 6 % over six seeds.

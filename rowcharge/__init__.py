@@ -1,0 +1,1 @@
+"""rowcharge measurement and trim code."""

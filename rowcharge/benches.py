@@ -1,0 +1,132 @@
+"""Figures of the channel benches, read from the files that each deck writes.
+
+Run as `python3 -m rowcharge.benches BENCH [FOLDER]` after the deck (FOLDER defaults to
+$SIGNOFF_DIR, else the current folder); it prints
+"name = value" lines and exits non-zero when a figure cannot be taken.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rowcharge import measure
+from rowcharge.measure import ELECTRON, MeasureError
+from rowcharge.waveform import WaveformError, read_trace, read_traces
+
+LINEARITY_CHARGES = {"1f": 1.0, "2f": 2.0, "4f": 4.0, "8f": 8.0, "15f": 15.0}
+
+# The channel deck's events: start (us), charge (fC), and whether HIT must fire at 0.8 fC
+CHANNEL_EVENTS = [(5, 3.0), (30, 0.3), (60, 1.5), (90, 3.0), (120, 8.0)]
+CHANNEL_EVENTS += [(150 + 20 * k, 15.0) for k in range(10)] + [(350, 1.5)]
+CHANNEL_THRESHOLD_FC = 0.8
+HIT_WINDOW = 3e-6
+
+
+def complex_run(path):
+    """Load-side voltage and series-source current of one injection run."""
+    frequency, (v_real, v_imag, i_real, i_imag) = read_traces(path, 4)
+    return frequency, (v_real + 1j * v_imag, i_real + 1j * i_imag)
+
+
+def loop_margin(folder, name):
+    """Phase margin and crossover of one break from its two runs."""
+    frequency, voltage_run = complex_run(folder / f"{name}_voltage.txt")
+    other, current_run = complex_run(folder / f"{name}_current.txt")
+    if not np.array_equal(frequency, other):
+        raise MeasureError(f"{name}: the two injections use different sweeps")
+    return measure.phase_margin(frequency, measure.tian_loop_gain(voltage_run, current_run))
+
+
+def enc(folder):
+    frequency, density = read_trace(folder / "enc_noise.txt")
+    t, v = read_trace(folder / "enc_pulse.txt")
+    height, _, _ = measure.pulse_peak(t, v, 1e-6, 5e-6, 12e-6)
+    per_electron = height / (2e-15 / ELECTRON)
+    value, rms = measure.enc_electrons(frequency, density, per_electron)
+    return {"enc_e": value, "noise_rms_uv": rms * 1e6, "gain_mv_per_fc": height / 2 * 1e3}
+
+
+def linearity(folder):
+    charges, peaks = [], []
+    for label, charge in LINEARITY_CHARGES.items():
+        t, v = read_trace(folder / f"linearity_{label}.txt")
+        peaks.append(measure.pulse_peak(t, v, 1e-6, 5e-6, 12e-6)[0])
+        charges.append(charge)
+    error, gain = measure.gain_error_pct(charges, peaks)
+    return {"error_pct": error, "gain_mv_per_fc": gain * 1e3}
+
+
+def baseline(folder):
+    path = folder / "baseline_levels.txt"
+    if not path.is_file():
+        raise WaveformError(f"{path}: no such file")
+    levels = {}
+    for line in path.read_text().splitlines():
+        match = re.fullmatch(r"\s*level\s+(\S+)\s+(\S+)\s+(\S+)\s*", line)
+        if not match:
+            raise WaveformError(f"{path}: unreadable line {line!r}")
+        dark = float(match[1].replace("n", "e-9"))
+        levels[dark] = float(match[2])
+    expected = [k * 1e-9 for k in range(6)]
+    if len(levels) != len(expected) or not np.allclose(sorted(levels), expected, rtol=0, atol=1e-12):
+        raise MeasureError(f"{path}: levels for {sorted(levels)} A, expected 0 to 5 nA")
+    reference = levels[min(levels)]
+    others = [level for dark, level in levels.items() if dark > 0]
+    return {"shift_mv": measure.largest_shift(others, reference) * 1e3, "baseline_v": reference}
+
+
+def csa_loop(folder):
+    margin, crossover = loop_margin(folder, "csa_loop")
+    return {"pm_deg": margin, "crossover_mhz": crossover / 1e6}
+
+
+def shaper_loop(folder):
+    first, first_crossover = loop_margin(folder, "stage1")
+    second, second_crossover = loop_margin(folder, "stage2")
+    return {"pm_min_deg": min(first, second), "stage1_pm_deg": first, "stage2_pm_deg": second,
+            "stage1_crossover_mhz": first_crossover / 1e6, "stage2_crossover_mhz": second_crossover / 1e6}
+
+
+def reset_loop(folder):
+    t, v = read_trace(folder / "reset_loop.txt")
+    value, height = measure.undershoot_pct(t, v, 1e-6, 10e-6, 310e-6)
+    return {"undershoot_pct": value, "csa_step_mv": height * 1e3}
+
+
+def channel(folder):
+    t, v = read_trace(folder / "channel_calibration.txt")
+    height, peak_t, _ = measure.pulse_peak(t, v, 1e-6, 5e-6, 15e-6)
+    t, hit = read_trace(folder / "channel_train.txt")
+    if hit.max() - hit.min() < 1.0:
+        raise MeasureError("HIT never swings, so the train cannot be counted")
+    edges = measure.rising_edges(t, hit, (hit.max() + hit.min()) / 2)
+    events = [(start * 1e-6, charge > CHANNEL_THRESHOLD_FC) for start, charge in CHANNEL_EVENTS]
+    missed, extra = measure.hit_errors(events, edges, HIT_WINDOW)
+    return {"peaking_ns": (peak_t - 5e-6) * 1e9, "gain_mv_per_fc": height / 3 * 1e3,
+            "hit_errors": missed + extra, "missed": missed, "extra": extra}
+
+
+BENCHES = {"enc": enc, "linearity": linearity, "baseline": baseline, "csa_loop": csa_loop,
+           "shaper_loop": shaper_loop, "reset_loop": reset_loop, "channel": channel}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m rowcharge.benches {{{'|'.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except (MeasureError, WaveformError) as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,41 @@
+* rowcharge channel
+
+* Channel with each loop closed at its amplifier output
+.subckt rowcharge VDD VSS IN TEST IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTH HIT MON_EN MON
+xchannel VDD VSS IN TEST IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTH HIT MON_EN MON
++ CSA_OUT CSA_OUT S1 S1 SHAPER_OUT SHAPER_OUT rowcharge_open
+.ends
+
+* Channel with the CSA and shaper loops brought out at their amplifier outputs, so that
+* a bench can break them (AMP_OUT, S1A and S2A are the amplifier sides)
+.subckt rowcharge_open VDD VSS IN TEST IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTH HIT MON_EN MON
++ AMP_OUT CSA_OUT S1A S1 S2A SHAPER_OUT
+
+* Bias and references
+xbias IREF VREF VREF_SH IB_CSA IB_SH IB_DISC IB_DAC IB_MON VDD VSS bias
+
+* Front end
+xcsa IN TEST AMP_OUT CSA_OUT IB_CSA VDD VSS csa
+xreset IN CSA_OUT VREF PZ_OUT IK VDD VSS reset
+xdac TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IB_DAC IK VDD VSS dac
+xmonitor CSA_OUT MON MON_EN IB_MON VDD VSS monitor
+
+* Shaper and discriminator
+xshaper PZ_OUT S1A S1 S2A SHAPER_OUT VREF_SH IB_SH VDD VSS shaper
+xdiscriminator SHAPER_OUT VTH HIT IB_DISC VDD VSS discriminator
+
+* Estimated wire loads to ground
+cwire_in IN VSS 15f
+cwire_csa_out CSA_OUT VSS 40f
+cwire_pz_out PZ_OUT VSS 20f
+cwire_s1 S1 VSS 20f
+cwire_shaper_out SHAPER_OUT VSS 25f
+cwire_hit HIT VSS 10f
+cwire_vth VTH VSS 10f
+cwire_ik IK VSS 20f
+cwire_vref VREF VSS 30f
+cwire_vref_sh VREF_SH VSS 30f
+
+* Coupling of the long CSA_OUT run to IN, kept small by the shield
+cwire_in_csa IN CSA_OUT 0.5f
+.ends

@@ -1,0 +1,154 @@
+"""Tests of the trim fit and search."""
+
+import numpy as np
+import pytest
+
+from rowcharge.trim import DecayWindow, TrimError, decay_tau, fit_tau, search
+from rowcharge.waveform import WaveformError
+
+STEP_PERIOD = 100e-6
+SAMPLE = 50e-9
+
+
+def correlated_noise(count, rms, tau, rng):
+    """Noise low-passed by tau (an AR(1) sequence), built in blocks to stay vectorised."""
+    keep = np.exp(-SAMPLE / tau)
+    kicks = rng.normal(0, rms * np.sqrt(1 - keep * keep), count)
+    noise = np.empty(count)
+    state = rng.normal(0, rms)
+    for start in range(0, count, 2000):
+        block = kicks[start:start + 2000]
+        powers = keep ** np.arange(1, block.size + 1)
+        noise[start:start + block.size] = powers * (state + np.cumsum(block / powers))
+        state = noise[start + block.size - 1]
+    return noise
+
+
+def decay_train(tau, count, amplitude=0.010, noise_rms=0.0, seed=1):
+    """MON with count test steps, each decaying with tau, plus noise low-passed by tau."""
+    t = np.arange(round((count * STEP_PERIOD + 40e-6) / SAMPLE)) * SAMPLE
+    starts = [round((40e-6 + k * STEP_PERIOD) / SAMPLE) for k in range(count)]
+    v = np.full(t.size, 1.2)
+    for start in starts:
+        v[start:] += amplitude * np.exp(-(t[start:] - t[start]) / tau)
+    if noise_rms:
+        v += correlated_noise(t.size, noise_rms, tau, np.random.default_rng(seed))
+    return t, v, [t[start] for start in starts]
+
+
+def test_clean_decay_gives_its_tau():
+    print("fitting a clean 9.3 us decay")
+    t, v, steps = decay_train(9.3e-6, 1)
+    assert decay_tau(t, v, steps) == pytest.approx(9.3e-6, rel=0.005)
+
+
+def test_clean_decay_tells_apart_double_tau():
+    t, v, steps = decay_train(20e-6, 1)
+    assert decay_tau(t, v, steps) == pytest.approx(20e-6, rel=0.005)
+
+
+# Shot noise of 1 nA on 100 fF with a 10 us decay leaves 0.28 mV rms on CSA_OUT, and
+# all current noise at IN (about 2.8 nA) 0.47 mV; a 1 fC step is 10 mV.
+SEEDS = range(1, 9)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: 25 decays leave up to 2% error at 1 nA over eight seeds")
+def test_noisy_decay_averaged_over_25():
+    print("fitting 25 noisy 10 us decays, eight seeds")
+    errors = [decay_tau(*decay_train(10e-6, 25, noise_rms=0.28e-3, seed=seed)) / 10e-6 - 1 for seed in SEEDS]
+    assert max(abs(error) for error in errors) < 0.015
+
+
+def test_noise_averages_down_with_decays():
+    def spread(count):
+        return np.std([decay_tau(*decay_train(10e-6, count, noise_rms=0.47e-3, seed=seed)) for seed in SEEDS])
+    assert spread(100) < spread(10)
+
+
+def noisy_part(best_code, decays, seed):
+    """A part whose best code is best_code, measured through noisy decays."""
+    rng = np.random.default_rng(seed)
+    scale = 10e-6 * (32 + best_code)
+
+    def measure(code):
+        t, v, steps = decay_train(scale / (32 + code), decays, noise_rms=0.47e-3, seed=int(rng.integers(1 << 30)))
+        return decay_tau(t, v, steps)
+
+    return measure
+
+
+def test_noisy_search_with_100_decays_stays_in_limit():
+    # code 16 of this part is 10.42 us, where a noisy read below 10 us clears bit 4
+    print("trimming a part whose best code is 18 with 100 noisy decays, six seeds")
+    for seed in range(6):
+        result = search(noisy_part(18, 100, seed))
+        true_tau = 10e-6 * 50 / (32 + result.code)
+        print(f"  seed {seed}: code {result.code}, true tau {true_tau * 1e6:.2f} us")
+        assert 9.4e-6 <= true_tau <= 10.6e-6
+
+
+def test_steps_are_averaged_not_taken_from_first():
+    t, v, steps = decay_train(10e-6, 3)
+    t2, v2, _ = decay_train(5e-6, 3)
+    later = t >= steps[1] - 30e-6
+    v[later] = v2[later]
+    mixed = decay_tau(t, v, steps)
+    assert 5e-6 < mixed < 10e-6
+
+
+def test_rising_signal_fails():
+    t = np.arange(0, 200e-6, SAMPLE)
+    v = 1.0 + 0.01 * (1 - np.exp(-np.clip(t - 40e-6, 0, None) / 10e-6))
+    with pytest.raises(TrimError):
+        decay_tau(t, v, [40e-6])
+
+
+@pytest.mark.parametrize("case", ["empty", "nan", "short", "no_steps", "step_late"])
+def test_bad_waveform_fails(case):
+    t, v, steps = decay_train(10e-6, 1)
+    if case == "empty":
+        t, v = np.array([]), np.array([])
+    elif case == "nan":
+        v[100] = np.nan
+    elif case == "short":
+        t, v = t[:3], v[:3]
+    elif case == "no_steps":
+        steps = []
+    elif case == "step_late":
+        steps = [t[-1] - 10e-6]
+    with pytest.raises((TrimError, WaveformError)):
+        decay_tau(t, v, steps)
+
+
+def test_flat_record_fails():
+    with pytest.raises(TrimError):
+        fit_tau(np.arange(100) * 1e-7, np.zeros(100), DecayWindow())
+
+
+def model_tau(best_code):
+    """A part whose best code is best_code: tau falls as 1/(32 + code)."""
+    scale = 10e-6 * (32 + best_code)
+    return lambda code: scale / (32 + code)
+
+
+@pytest.mark.parametrize("best", [0, 1, 12, 30, 31])
+def test_search_lands_on_best_code(best):
+    print(f"searching a part whose best code is {best}")
+    result = search(model_tau(best))
+    assert result.code == best
+    assert result.tau == pytest.approx(10e-6)
+
+
+def test_search_takes_better_of_last_two():
+    # tau(13) is 10.1 us and tau(14) 9.75 us, so 13 is kept although 14 is below target
+    scale = 10.1e-6 * 45
+    result = search(lambda code: scale / (32 + code))
+    assert result.code == 13
+    assert len(result.measured) <= 6
+
+
+def test_search_refuses_bad_measure():
+    with pytest.raises(TrimError):
+        search(lambda code: float("nan"))
+    with pytest.raises(TrimError):
+        search(lambda code: -1.0)
