@@ -22,12 +22,19 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	  -o $(abspath $(@D)) -N $(notdir $@) $< > $(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; exit 1; }
 
+# Solve the channel once at tt and keep its node voltages as every bench's nodeset
+build/nodeset/channel.spice: $(NETLISTS) benches/nodeset.spice benches/hold.spice benches/board.spice benches/detector.spice spice/rowcharge.spice rowcharge/nodeset.py
+	@mkdir -p build/nodeset
+	cd build/nodeset && ngspice -b ../../benches/nodeset.spice > nodeset.log 2>&1 || { tail -20 nodeset.log; exit 1; }
+	@! grep -q "Transient op started" build/nodeset/nodeset.log || { echo "nodeset: the operating point did not converge"; exit 1; }
+	$(PYTHON) -m rowcharge.nodeset build/nodeset/channel_op.txt $@
+
 # Unit tests of the measurement, trim and detector code
 unit:
 	$(PYTHON) -m pytest -v tests
 
 # Every configuration in signoff/, whole
-signoff: netlists
+signoff: netlists build/nodeset/channel.spice
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -37,7 +44,7 @@ signoff: netlists
 test: unit signoff
 
 # The channel at tt with its figures
-channel: netlists
+channel: netlists build/nodeset/channel.spice
 	signoff sim signoff/rowcharge.toml channel --corner tt
 
 # Run one block deck at tt from the project root

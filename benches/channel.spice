@@ -6,6 +6,8 @@ channel: whole channel at 3 pF with 1 nA dark current and its seeded shot noise 
 .include benches/board.spice
 vtest test_drive 0 1.65
 xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon rowcharge
+.include build/nodeset/channel.spice
+.include benches/hold.spice
 
 * Events: 3 fC to calibrate, 0.3 fC that must not fire, 1.5, 3 and 8 fC,
 * ten 15 fC at 20 us spacing, and 1.5 fC 20 us after the burst
@@ -26,6 +28,11 @@ vevent event 0 pwl(
 
 .control
 set num_threads=1
+alterparam hold_in = $&in_now
+alterparam hold_s = $&s_now
+alterparam t_release = 0.5u
+alterparam hold_inductance = 1p
+reset
 save xdut.shaper_out hit
 tran 5n 20u
 wrdata channel_calibration.txt v(xdut.shaper_out)

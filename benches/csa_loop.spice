@@ -6,7 +6,15 @@ csa_loop: CSA loop gain by Tian's two injections at the follower output, with Cd
 .include benches/board.spice
 vevent event 0 0
 vtest test_drive 0 1.65
-xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon amp_out csa_out s1a s1 s2a shaper_out rowcharge_open
+* Open channel under the same instance names as the closed one, for the holds
+.subckt bench_open vdd vss in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon
++ amp_out csa_out s1a s1 s2a shaper_out
+xchannel vdd vss in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon
++ amp_out csa_out s1a s1 s2a shaper_out rowcharge_open
+.ends
+xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon amp_out csa_out s1a s1 s2a shaper_out bench_open
+.include build/nodeset/channel.spice
+.include benches/hold.spice
 
 * Break the loop between the follower and everything it drives
 vinject amp_out csa_out dc 0 ac {vinj}
@@ -14,11 +22,17 @@ iinject 0 csa_out dc 0 ac {iinj}
 
 .control
 set num_threads=1
+* Hold the operating point through the inductors
+alterparam hold_in = $&in_now
+alterparam hold_s = $&s_now
+reset
 save csa_out i(vinject)
 ac dec 40 1k 1g
 wrdata csa_loop_voltage.txt real(v(csa_out)) imag(v(csa_out)) real(i(vinject)) imag(i(vinject))
 alterparam vinj = 0
 alterparam iinj = 1
+alterparam hold_in = $&in_now
+alterparam hold_s = $&s_now
 reset
 ac dec 40 1k 1g
 wrdata csa_loop_current.txt real(v(csa_out)) imag(v(csa_out)) real(i(vinject)) imag(i(vinject))

@@ -4,17 +4,23 @@ linearity: SHAPER_OUT peak for 1, 2, 4, 8 and 15 fC from the detector (100 ns co
 .include benches/detector.spice
 .include spice/rowcharge.spice
 .include benches/board.spice
-vevent event 0 pwl(0 0 5u 0 5.001u {charge/tcoll*1e6} {5u+tcoll} {charge/tcoll*1e6} {5.001u+tcoll} 0)
+vevent event 0 pwl(0 0 10u 0 10.001u {charge/tcoll*1e6} {10u+tcoll} {charge/tcoll*1e6} {10.001u+tcoll} 0)
 vtest test_drive 0 1.65
 xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon rowcharge
+.include build/nodeset/channel.spice
+.include benches/hold.spice
 .control
 set num_threads=1
 save xdut.shaper_out
 foreach charge 1f 2f 4f 8f 15f
   alterparam charge = $charge
+  alterparam hold_in = $&in_now
+  alterparam hold_s = $&s_now
+  alterparam t_release = 0.5u
+  alterparam hold_inductance = 1p
   reset
-  tran 5n 12u
-  wrdata linearity_$charge.txt v(xdut.shaper_out)
+  tran 5n 17u
+  wrdata linearity_$charge v(xdut.shaper_out)
   destroy all
 end
 .endc

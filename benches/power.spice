@@ -7,14 +7,21 @@ power: quiescent power from VDD including IREF, channel at rest with MON_EN low,
 vevent event 0 0
 vtest test_drive 0 1.65
 xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon rowcharge
+.include build/nodeset/channel.spice
+.include benches/hold.spice
 .control
 set num_threads=1
+* Open the holds at 0.5 us and read the quiescent current later
+alterparam hold_in = $&in_now
+alterparam hold_s = $&s_now
+alterparam t_release = 0.5u
+alterparam hold_inductance = 1p
+reset
 save vdd i(vvdd) xdut.csa_out xdut.shaper_out
-op
-echo "op_csa_out = $&v(xdut.csa_out)"
 tran 20n 20u
 meas tran supply avg v(vdd) from=10u to=20u
 meas tran current avg i(vvdd) from=10u to=20u
+meas tran csa_out_v avg v(xdut.csa_out) from=10u to=20u
 let power_mw = -supply*current*1000
 echo "power_mw = $&power_mw"
 .endc

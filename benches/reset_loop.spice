@@ -7,8 +7,15 @@ reset_loop: CSA_OUT for 300 us after a 15 fC event from the detector (100 ns col
 vevent event 0 pwl(0 0 10u 0 10.001u {charge/tcoll*1e6} {10u+tcoll} {charge/tcoll*1e6} {10.001u+tcoll} 0)
 vtest test_drive 0 1.65
 xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon rowcharge
+.include build/nodeset/channel.spice
+.include benches/hold.spice
 .control
 set num_threads=1
+alterparam hold_in = $&in_now
+alterparam hold_s = $&s_now
+alterparam t_release = 0.5u
+alterparam hold_inductance = 1p
+reset
 save xdut.csa_out
 tran 50n 310u
 wrdata reset_loop.txt v(xdut.csa_out)

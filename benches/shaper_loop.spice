@@ -6,7 +6,15 @@ shaper_loop: loop gain of each shaper stage by Tian's two injections at its ampl
 .include benches/board.spice
 vevent event 0 0
 vtest test_drive 0 1.65
-xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon csa_out csa_out s1a s1 s2a shaper_out rowcharge_open
+* Open channel under the same instance names as the closed one, for the holds
+.subckt bench_open vdd vss in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon
++ amp_out csa_out s1a s1 s2a shaper_out
+xchannel vdd vss in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon
++ amp_out csa_out s1a s1 s2a shaper_out rowcharge_open
+.ends
+xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon csa_out csa_out s1a s1 s2a shaper_out bench_open
+.include build/nodeset/channel.spice
+.include benches/hold.spice
 
 * Break each stage at its amplifier output
 vinject1 s1a s1 dc 0 ac {vinj1}
@@ -17,22 +25,31 @@ iinject2 0 shaper_out dc 0 ac {iinj2}
 .control
 set num_threads=1
 save s1 shaper_out i(vinject1) i(vinject2)
+* Hold the operating point through the inductors
 alterparam vinj1 = 1
+alterparam hold_in = $&in_now
+alterparam hold_s = $&s_now
 reset
 ac dec 40 100 1g
 wrdata stage1_voltage.txt real(v(s1)) imag(v(s1)) real(i(vinject1)) imag(i(vinject1))
 alterparam vinj1 = 0
 alterparam iinj1 = 1
+alterparam hold_in = $&in_now
+alterparam hold_s = $&s_now
 reset
 ac dec 40 100 1g
 wrdata stage1_current.txt real(v(s1)) imag(v(s1)) real(i(vinject1)) imag(i(vinject1))
 alterparam iinj1 = 0
 alterparam vinj2 = 1
+alterparam hold_in = $&in_now
+alterparam hold_s = $&s_now
 reset
 ac dec 40 100 1g
 wrdata stage2_voltage.txt real(v(shaper_out)) imag(v(shaper_out)) real(i(vinject2)) imag(i(vinject2))
 alterparam vinj2 = 0
 alterparam iinj2 = 1
+alterparam hold_in = $&in_now
+alterparam hold_s = $&s_now
 reset
 ac dec 40 100 1g
 wrdata stage2_current.txt real(v(shaper_out)) imag(v(shaper_out)) real(i(vinject2)) imag(i(vinject2))

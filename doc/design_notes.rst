@@ -30,12 +30,77 @@ No gain at the top of the swing
    load was in triode with the first follower. A wider load and a 240 um follower give
    70 dB there at tt (57 dB at ss).
 
+Reset and trim DAC
+------------------
+
+Servo with a rectifier only
+   The first servo balanced its integrating node S with fA currents alone, and the
+   operating point almost never converged. A linear path of weight 1/160 now sets the
+   DC balance, and the fast fall path idles off because its mirror carries 10 % more
+   than the pair's current, so its error node rests high.
+
+Replica drain mismatch
+   The 10 um replica devices gain about 2.4 % of current between a drain at 1.4 V and
+   one at VDD, which would send about 170 pA into PZ_OUT. Cascodes hold both replica
+   drains at one level, biased from a stack of unit diodes.
+
+Baseline offset from the Ik/2 sink
+   DIBL in the two-unit Ik/2 sink and the rectifier's idle offset put the baseline
+   1.24 mV high and 125 pA into PZ_OUT. The rework brought this to 0.3 mV and 29 pA.
+
+No operating point with the real CSA
+   With the real CSA the channel had no operating point in ngspice at all. The CSA's
+   DC gain of about 4000 leaves the pair a linear window of 50 uV at IN, and a
+   16-unit compensation source had so little output conductance that Newton's steps
+   at IN ran away. The compensation source is now four units (L = 40 um, still
+   saturated with 0.3 V across it), and C_LC grew from 4 pF to 6 pF to keep the fall
+   rate under 0.01/tau_f with its larger gm. Because S integrates pA currents with no
+   DC conductance, the benches still find the operating point by holding IN and S
+   and moving the holds until they carry almost no current (``benches/hold.spice``),
+   starting Newton from a solved operating point at tt.
+
+Shaper
+------
+
+Stage-2 loop at 28 degrees
+   With a 150 fF Miller capacitor the crossover (35 MHz) lay above the output pole,
+   because the output device had less gm than its current source. A 20 um output
+   device, 2.4 pF of Miller capacitance and a 10 kOhm nulling resistor give 104
+   degrees.
+
+Shaper noise at 91 e
+   The first stage-2 network (a 2 MOhm tee with 135 fF of feedback) added too much
+   noise, and the output stage added wideband noise up to 300 MHz. A lower-impedance
+   stage 2 (963 kOhm with 450 fF, a 97 k and 332 kOhm tee with 5.8 pF) and 860 fF on
+   SHAPER_OUT bring the shaper alone to 51 e.
+
+Discriminator
+-------------
+
+No hysteresis
+   With the cross-coupled pair smaller than the diode loads the comparator showed only
+   1.3 mV of hysteresis. The cross pair must be the larger one, by 7.5 %.
+
+Hysteresis spread
+   A ratio of 1.05 with 3 um by 1 um loads gave 2.4 mV of spread; 4 um lengths cut it
+   to 0.6 mV but slowed the delay to 88 to 119 ns. Loads of 2 um length with a ratio
+   of 1.075 give 1.2 mV and 47 ns.
+
 Bias and references
 -------------------
 
 Reference filter too short at ff
    With 6 pF the VREF and VREF_SH filters gave 10.3 us at ff and bcs; 6.9 pF gives
    12 us.
+
+Benches
+-------
+
+Operating point from the transient fallback
+   When Newton, gmin and source stepping fail, ngspice runs 10 us of transient and goes
+   on from there, which left VREF at 0.38 V and S at VDD while the log said the
+   operating point was found. Every bench post now refuses a log that shows the
+   fallback.
 
 Channel plan
 ------------

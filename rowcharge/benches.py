@@ -25,6 +25,19 @@ CHANNEL_THRESHOLD_FC = 0.8
 HIT_WINDOW = 3e-6
 
 
+def check_operating_point(folder):
+    """Refuse a run whose operating point came from ngspice's transient fallback.
+
+    When Newton, gmin and source stepping all fail, ngspice runs a short transient and
+    goes on from wherever it stopped, which leaves slow nodes (the servo) unsettled.
+    """
+    log = folder / "run.log"
+    if not log.is_file():
+        raise WaveformError(f"{log}: no simulator log to check")
+    if "Transient op started" in log.read_text(errors="replace"):
+        raise MeasureError("the operating point did not converge (ngspice fell back to a transient)")
+
+
 def complex_run(path):
     """Load-side voltage and series-source current of one injection run."""
     frequency, (v_real, v_imag, i_real, i_imag) = read_traces(path, 4)
@@ -43,7 +56,7 @@ def loop_margin(folder, name):
 def enc(folder):
     frequency, density = read_trace(folder / "enc_noise.txt")
     t, v = read_trace(folder / "enc_pulse.txt")
-    height, _, _ = measure.pulse_peak(t, v, 1e-6, 5e-6, 12e-6)
+    height, _, _ = measure.pulse_peak(t, v, 8e-6, 10e-6, 17e-6)
     per_electron = height / (2e-15 / ELECTRON)
     value, rms = measure.enc_electrons(frequency, density, per_electron)
     return {"enc_e": value, "noise_rms_uv": rms * 1e6, "gain_mv_per_fc": height / 2 * 1e3}
@@ -52,30 +65,11 @@ def enc(folder):
 def linearity(folder):
     charges, peaks = [], []
     for label, charge in LINEARITY_CHARGES.items():
-        t, v = read_trace(folder / f"linearity_{label}.txt")
-        peaks.append(measure.pulse_peak(t, v, 1e-6, 5e-6, 12e-6)[0])
+        t, v = read_trace(folder / f"linearity_{label}")
+        peaks.append(measure.pulse_peak(t, v, 8e-6, 10e-6, 17e-6)[0])
         charges.append(charge)
     error, gain = measure.gain_error_pct(charges, peaks)
     return {"error_pct": error, "gain_mv_per_fc": gain * 1e3}
-
-
-def baseline(folder):
-    path = folder / "baseline_levels.txt"
-    if not path.is_file():
-        raise WaveformError(f"{path}: no such file")
-    levels = {}
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"\s*level\s+(\S+)\s+(\S+)\s+(\S+)\s*", line)
-        if not match:
-            raise WaveformError(f"{path}: unreadable line {line!r}")
-        dark = float(match[1].replace("n", "e-9"))
-        levels[dark] = float(match[2])
-    expected = [k * 1e-9 for k in range(6)]
-    if len(levels) != len(expected) or not np.allclose(sorted(levels), expected, rtol=0, atol=1e-12):
-        raise MeasureError(f"{path}: levels for {sorted(levels)} A, expected 0 to 5 nA")
-    reference = levels[min(levels)]
-    others = [level for dark, level in levels.items() if dark > 0]
-    return {"shift_mv": measure.largest_shift(others, reference) * 1e3, "baseline_v": reference}
 
 
 def csa_loop(folder):
@@ -109,7 +103,12 @@ def channel(folder):
             "hit_errors": missed + extra, "missed": missed, "extra": extra}
 
 
-BENCHES = {"enc": enc, "linearity": linearity, "baseline": baseline, "csa_loop": csa_loop,
+def power(folder):
+    """The deck prints power_mw itself; only its operating point is checked here."""
+    return {}
+
+
+BENCHES = {"power": power, "enc": enc, "linearity": linearity, "csa_loop": csa_loop,
            "shaper_loop": shaper_loop, "reset_loop": reset_loop, "channel": channel}
 
 
@@ -119,6 +118,7 @@ def main(argv):
         return 2
     folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
     try:
+        check_operating_point(folder)
         figures = BENCHES[argv[1]](folder)
     except (MeasureError, WaveformError) as error:
         print(f"{argv[1]}: {error}", file=sys.stderr)

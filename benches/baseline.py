@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+"""Baseline bench: SHAPER_OUT at rest for 0 to 5 nA of DC dark current, noise off.
+
+Each dark current gets its own operating point, found with the holds of
+benches/hold.spice (the settled servo), and the shift is taken against 0 nA.
+"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from rowcharge.measure import MeasureError, largest_shift  # noqa: E402
+from rowcharge.simulate import SimulationError, printed, run  # noqa: E402
+
+CONTROL = """
+op
+echo "shaper_out_v = $&v(xdut.shaper_out)"
+echo "csa_out_v = $&v(xdut.csa_out)"
+"""
+
+
+def main():
+    levels = {}
+    try:
+        for nanoamps in range(6):
+            text = run(f"baseline_{nanoamps}n", f"baseline: SHAPER_OUT at rest with {nanoamps} nA dark current DC, noise off",
+                       CONTROL, idark=f"{nanoamps}n")
+            levels[nanoamps] = printed(text, "shaper_out_v")
+            print(f"{nanoamps} nA: SHAPER_OUT {levels[nanoamps]:.5f} V, CSA_OUT {printed(text, 'csa_out_v'):.5f} V", flush=True)
+        shift = largest_shift([levels[n] for n in range(1, 6)], levels[0])
+    except (SimulationError, MeasureError, subprocess.TimeoutExpired) as error:
+        print(f"baseline: {error}", file=sys.stderr)
+        return 1
+    print(f"shift_mv = {shift * 1e3:.4f}")
+    print(f"baseline_v = {levels[0]:.5f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,46 @@
+"""Tests of the bench figures read from deck outputs."""
+
+import numpy as np
+import pytest
+
+from rowcharge import benches
+from rowcharge.measure import MeasureError
+from rowcharge.waveform import WaveformError
+
+
+def write_log(folder, text="Note: Simulation executed from .control section\n"):
+    (folder / "run.log").write_text(text)
+
+
+def test_fallback_operating_point_fails(tmp_path):
+    write_log(tmp_path, "Warning: source stepping failed\nNote: Transient op started\n")
+    with pytest.raises(MeasureError):
+        benches.check_operating_point(tmp_path)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        benches.check_operating_point(tmp_path)
+
+
+def test_channel_counts_a_missed_burst_event(tmp_path):
+    t = np.arange(0, 380e-6, 10e-9)
+    shaper = 1.4 + 0.12 * np.exp(-((t - 6e-6) / 0.6e-6) ** 2)
+    np.savetxt(tmp_path / "channel_calibration.txt", np.column_stack([t, shaper]))
+    hit = np.zeros(t.size)
+    for start, charge in benches.CHANNEL_EVENTS:
+        if charge > benches.CHANNEL_THRESHOLD_FC and start != 250:
+            hit[(t > start * 1e-6 + 0.8e-6) & (t < start * 1e-6 + 1.5e-6)] = 3.3
+    np.savetxt(tmp_path / "channel_train.txt", np.column_stack([t, hit]))
+    figures = benches.channel(tmp_path)
+    assert figures["missed"] == 1
+    assert figures["extra"] == 0
+    assert figures["peaking_ns"] == pytest.approx(1000, abs=15)
+
+
+def test_channel_refuses_flat_hit(tmp_path):
+    t = np.arange(0, 380e-6, 10e-9)
+    np.savetxt(tmp_path / "channel_calibration.txt", np.column_stack([t, 1.4 + 0.1 * np.exp(-((t - 6e-6) / 1e-6) ** 2)]))
+    np.savetxt(tmp_path / "channel_train.txt", np.column_stack([t, np.zeros(t.size)]))
+    with pytest.raises(MeasureError):
+        benches.channel(tmp_path)
