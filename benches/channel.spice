@@ -28,8 +28,8 @@ vevent event 0 pwl(
 
 .control
 set num_threads=1
-alterparam hold_in = $&in_now
-alterparam hold_s = $&s_now
+alterparam in_shift = $&in_shift
+alterparam s_shift = $&s_shift
 alterparam t_release = 0.5u
 alterparam hold_inductance = 1p
 reset

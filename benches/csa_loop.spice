@@ -23,16 +23,16 @@ iinject 0 csa_out dc 0 ac {iinj}
 .control
 set num_threads=1
 * Hold the operating point through the inductors
-alterparam hold_in = $&in_now
-alterparam hold_s = $&s_now
+alterparam in_shift = $&in_shift
+alterparam s_shift = $&s_shift
 reset
 save csa_out i(vinject)
 ac dec 40 1k 1g
 wrdata csa_loop_voltage.txt real(v(csa_out)) imag(v(csa_out)) real(i(vinject)) imag(i(vinject))
 alterparam vinj = 0
 alterparam iinj = 1
-alterparam hold_in = $&in_now
-alterparam hold_s = $&s_now
+alterparam in_shift = $&in_shift
+alterparam s_shift = $&s_shift
 reset
 ac dec 40 1k 1g
 wrdata csa_loop_current.txt real(v(csa_out)) imag(v(csa_out)) real(i(vinject)) imag(i(vinject))

@@ -12,16 +12,16 @@ xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon rowchar
 .control
 set num_threads=1
 * Hold the operating point through the inductors for .noise
-alterparam hold_in = $&in_now
-alterparam hold_s = $&s_now
+alterparam in_shift = $&in_shift
+alterparam s_shift = $&s_shift
 reset
 noise v(xdut.shaper_out) vevent dec 40 100 100meg
 setplot noise1
 wrdata enc_noise.txt onoise_spectrum
 setplot const
 alterparam noise_resistor = 0
-alterparam hold_in = $&in_now
-alterparam hold_s = $&s_now
+alterparam in_shift = $&in_shift
+alterparam s_shift = $&s_shift
 alterparam t_release = 0.5u
 alterparam hold_inductance = 1p
 reset

@@ -8,7 +8,10 @@
 * each hold reaches its node through a 1 MH inductor, which is open at the
 * frequencies of interest, so a bench that opens the holds sets hold_inductance to
 * 1 pH to avoid a spike when the switch breaks the inductor's current.
-.param hold_in={vdd-0.61} hold_s={vdd-0.72} in_held=1 s_held=1 t_release=1 hold_inductance=1meg
+* The held levels are a start plus a shift in uV, because ngspice writes a vector into a
+* command with six digits, and IN needs better than 1 uV.
+.param in_start={vdd-0.61} s_start={vdd-0.72} in_shift=0 s_shift=0
+.param hold_in={in_start+in_shift*1e-6} hold_s={s_start+s_shift*1e-6} in_held=1 s_held=1 t_release=1 hold_inductance=1meg
 .param in_search=0.08 in_steps=20 s_search=0.3 s_steps=13
 vhold_in hold_in_node 0 {hold_in}
 vhold_s hold_s_node 0 {hold_s}
@@ -20,8 +23,8 @@ lhold_in hold_in_feed in {hold_inductance}
 lhold_s hold_s_feed xdut.xchannel.xreset.s {hold_inductance}
 .model holdswitch sw vt=0.5 vh=0.1 ron=1 roff=1e16
 
-.csparam in_guess={hold_in}
-.csparam s_guess={hold_s}
+.csparam in_guess={in_start}
+.csparam s_guess={s_start}
 .csparam in_search={in_search}
 .csparam in_steps={in_steps}
 .csparam s_search={s_search}
@@ -66,6 +69,8 @@ while step < s_steps
   end
   let step = step + 1
 end
+let in_shift = (in_now - in_guess) * 1e6
+let s_shift = (s_now - s_guess) * 1e6
 op
 echo "hold_in_v = $&in_now"
 echo "hold_s_v = $&s_now"

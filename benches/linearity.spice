@@ -14,8 +14,8 @@ set num_threads=1
 save xdut.shaper_out
 foreach charge 1f 2f 4f 8f 15f
   alterparam charge = $charge
-  alterparam hold_in = $&in_now
-  alterparam hold_s = $&s_now
+  alterparam in_shift = $&in_shift
+  alterparam s_shift = $&s_shift
   alterparam t_release = 0.5u
   alterparam hold_inductance = 1p
   reset

@@ -12,8 +12,8 @@ xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon rowchar
 .control
 set num_threads=1
 * Open the holds at 0.5 us and read the quiescent current later
-alterparam hold_in = $&in_now
-alterparam hold_s = $&s_now
+alterparam in_shift = $&in_shift
+alterparam s_shift = $&s_shift
 alterparam t_release = 0.5u
 alterparam hold_inductance = 1p
 reset

@@ -11,8 +11,8 @@ xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon rowchar
 .include benches/hold.spice
 .control
 set num_threads=1
-alterparam hold_in = $&in_now
-alterparam hold_s = $&s_now
+alterparam in_shift = $&in_shift
+alterparam s_shift = $&s_shift
 alterparam t_release = 0.5u
 alterparam hold_inductance = 1p
 reset

@@ -27,29 +27,29 @@ set num_threads=1
 save s1 shaper_out i(vinject1) i(vinject2)
 * Hold the operating point through the inductors
 alterparam vinj1 = 1
-alterparam hold_in = $&in_now
-alterparam hold_s = $&s_now
+alterparam in_shift = $&in_shift
+alterparam s_shift = $&s_shift
 reset
 ac dec 40 100 1g
 wrdata stage1_voltage.txt real(v(s1)) imag(v(s1)) real(i(vinject1)) imag(i(vinject1))
 alterparam vinj1 = 0
 alterparam iinj1 = 1
-alterparam hold_in = $&in_now
-alterparam hold_s = $&s_now
+alterparam in_shift = $&in_shift
+alterparam s_shift = $&s_shift
 reset
 ac dec 40 100 1g
 wrdata stage1_current.txt real(v(s1)) imag(v(s1)) real(i(vinject1)) imag(i(vinject1))
 alterparam iinj1 = 0
 alterparam vinj2 = 1
-alterparam hold_in = $&in_now
-alterparam hold_s = $&s_now
+alterparam in_shift = $&in_shift
+alterparam s_shift = $&s_shift
 reset
 ac dec 40 100 1g
 wrdata stage2_voltage.txt real(v(shaper_out)) imag(v(shaper_out)) real(i(vinject2)) imag(i(vinject2))
 alterparam vinj2 = 0
 alterparam iinj2 = 1
-alterparam hold_in = $&in_now
-alterparam hold_s = $&s_now
+alterparam in_shift = $&in_shift
+alterparam s_shift = $&s_shift
 reset
 ac dec 40 100 1g
 wrdata stage2_current.txt real(v(shaper_out)) imag(v(shaper_out)) real(i(vinject2)) imag(i(vinject2))

@@ -22,8 +22,8 @@ NOMINAL_CODE = 12
 STEP_TIME = 40e-6
 
 CONTROL = """
-alterparam hold_in = $&in_now
-alterparam hold_s = $&s_now
+alterparam in_shift = $&in_shift
+alterparam s_shift = $&s_shift
 alterparam t_release = 0.5u
 alterparam hold_inductance = 1p
 reset

@@ -24,9 +24,39 @@ term reaches the shaper.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is on the schematic (leaf netlists from xschem, kit models, estimated
+wire loads) at tt (3.3 V, 27 C), from `signoff sim signoff/rowcharge.toml BENCH --corner tt
+--samples 0` on 2026-12-23. The other corners and the mismatch samples have not been run
+whole yet. The ENC is an estimate from .noise.
+
+| Row | Specification's limit | Figure at tt | Bench |
+|---|---|---|---|
+| ENC at 3 pF, 1 us, 1 nA | at most 300 e rms (stretch 220) | 190.8 e rms | enc |
+| Discharge time constant after trim | 9.4 to 10.6 us | TRIM_FIGURE | trim |
+| Baseline shift, 0 to 5 nA | at most 10 mV | BASELINE_FIGURE | baseline |
+| Linearity, 1 to 15 fC | at most 1 % | 0.22 % (39.07 mV/fC) | linearity |
+| CSA phase margin, 0 / 5 / 10 pF | at least 50 deg | 74.0 / 87.4 / 89.4 deg | csa_loop |
+| Shaper phase margin | at least 50 deg | 76.5 deg (stage 1), 105.1 deg (stage 2) | shaper_loop |
+| Reset undershoot after 15 fC | at most 10 % | 0 % | reset_loop |
+| Power, MON_EN low | at most 1.6 mW | 0.970 mW | power |
+| Peaking time | 900 to 1100 ns | 1003 ns | channel |
+| Hit errors over the event train, noise on | 0 | 0 | channel |
+| Model shaper peak against transistors | within 3 % | not built yet | model |
+
+The phase margins, undershoot, power, peaking time and hit errors come from a run
+whose operating-point search used 17 and 10 bisection steps; the ENC, linearity,
+baseline and trim figures come from the present 20 and 13 steps.
+
 
 ## Commands
+
+The DC operating point of the channel cannot be found by ngspice alone, because the
+servo node integrates pA currents with no DC conductance. Every bench therefore
+includes `benches/hold.spice`, which holds IN and the servo node through switches and
+moves the holds until they carry almost no current, then releases them (transient)
+or keeps them behind 1 MH inductors (.ac and .noise). `make` solves the channel once
+at tt and writes `build/nodeset/channel.spice`, which starts Newton next to the
+solution in every bench.
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, Python 3 with the
 packages of `requirements.txt`, and `signoff`, the project's sign-off command. Only a
