@@ -31,32 +31,22 @@ whole yet. The ENC is an estimate from .noise.
 
 | Row | Specification's limit | Figure at tt | Bench |
 |---|---|---|---|
-| ENC at 3 pF, 1 us, 1 nA | at most 300 e rms (stretch 220) | 190.8 e rms | enc |
-| Discharge time constant after trim | 9.4 to 10.6 us | TRIM_FIGURE | trim |
-| Baseline shift, 0 to 5 nA | at most 10 mV | BASELINE_FIGURE | baseline |
-| Linearity, 1 to 15 fC | at most 1 % | 0.22 % (39.07 mV/fC) | linearity |
-| CSA phase margin, 0 / 5 / 10 pF | at least 50 deg | 74.0 / 87.4 / 89.4 deg | csa_loop |
+| ENC at 3 pF, 1 us, 1 nA | at most 300 e rms (stretch 220) | 186.9 e rms | enc |
+| Discharge time constant after trim | 9.4 to 10.6 us | 9.94 us at code 12 (codes 8, 10, 11, 12, 16 read 10.99, 10.39, 10.16, 9.94, 9.11 us) | trim |
+| Baseline shift, 0 to 5 nA | at most 10 mV | below 0.01 mV (SHAPER_OUT 1.39897 V at every level) | baseline |
+| Linearity, 1 to 15 fC | at most 1 % | 0.13 % (39.06 mV/fC) | linearity |
+| CSA phase margin, 0 / 5 / 10 pF | at least 50 deg | 74.2 / 87.5 / 89.5 deg | csa_loop |
 | Shaper phase margin | at least 50 deg | 76.5 deg (stage 1), 105.1 deg (stage 2) | shaper_loop |
-| Reset undershoot after 15 fC | at most 10 % | 0 % | reset_loop |
-| Power, MON_EN low | at most 1.6 mW | 0.970 mW | power |
-| Peaking time | 900 to 1100 ns | 1003 ns | channel |
+| Reset undershoot after 15 fC | at most 10 % | 0.04 % | reset_loop |
+| Power, MON_EN low | at most 1.6 mW | 0.970 mW (294 uA) | power |
+| Peaking time | 900 to 1100 ns | 1003 ns (39.5 mV/fC) | channel |
 | Hit errors over the event train, noise on | 0 | 0 | channel |
 | Model shaper peak against transistors | within 3 % | not built yet | model |
 
-The phase margins, undershoot, power, peaking time and hit errors come from a run
-whose operating-point search used 17 and 10 bisection steps; the ENC, linearity,
-baseline and trim figures come from the present 20 and 13 steps.
-
+The channel sits at CSA_OUT = 0.999 V, IN = 2.687 V and S = 2.581 V at 1 nA, and the
+holds carry 1.0 pA and 0.1 pA there.
 
 ## Commands
-
-The DC operating point of the channel cannot be found by ngspice alone, because the
-servo node integrates pA currents with no DC conductance. Every bench therefore
-includes `benches/hold.spice`, which holds IN and the servo node through switches and
-moves the holds until they carry almost no current, then releases them (transient)
-or keeps them behind 1 MH inductors (.ac and .noise). `make` solves the channel once
-at tt and writes `build/nodeset/channel.spice`, which starts Newton next to the
-solution in every bench.
 
 You need the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice, Python 3 with the
 packages of `requirements.txt`, and `signoff`, the project's sign-off command. Only a
@@ -110,6 +100,16 @@ baseline averaged over 30 us, and searches TRIM[4:0] MSB first, then takes the b
 of the last two codes. On silicon, wait for the MON baseline to settle after every
 code change and average 100 decays a code. The CI bench (`benches/trim.py`) starts
 each code from its operating point and takes one noise-free decay.
+
+## Operating point
+
+The DC operating point of the channel cannot be found by ngspice alone, because the
+servo node integrates pA currents with no DC conductance. Every bench therefore
+includes `benches/hold.spice`, which holds IN and the servo node through switches and
+moves the holds until they carry almost no current, then releases them (transient)
+or keeps them behind 1 MH inductors (.ac and .noise). `make` solves the channel once
+at tt and writes `build/nodeset/channel.spice`, which starts Newton next to the
+solution in every bench.
 
 ## Benches
 
