@@ -6,7 +6,6 @@ $SIGNOFF_DIR, else the current folder); it prints
 """
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -14,6 +13,7 @@ import numpy as np
 
 from rowcharge import measure
 from rowcharge.measure import ELECTRON, MeasureError
+from rowcharge.simulate import fell_back
 from rowcharge.waveform import WaveformError, read_trace, read_traces
 
 LINEARITY_CHARGES = {"1f": 1.0, "2f": 2.0, "4f": 4.0, "8f": 8.0, "15f": 15.0}
@@ -34,7 +34,7 @@ def check_operating_point(folder):
     log = folder / "run.log"
     if not log.is_file():
         raise WaveformError(f"{log}: no simulator log to check")
-    if "Transient op started" in log.read_text(errors="replace"):
+    if fell_back(log.read_text(errors="replace")):
         raise MeasureError("the operating point did not converge (ngspice fell back to a transient)")
 
 

@@ -23,6 +23,12 @@ xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon rowchar
 """
 
 
+def fell_back(log_text):
+    """True when ngspice took its operating point from the short transient it runs
+    after Newton, gmin and source stepping have all failed."""
+    return "Transient op started" in log_text
+
+
 class SimulationError(RuntimeError):
     """A deck that ngspice could not run, or whose operating point did not converge."""
 
@@ -49,7 +55,7 @@ def run(name, title, control, code=12, idark="1n", mon_en=0, test="1.65"):
     text = log.read_text(errors="replace")
     if result.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)", text):
         raise SimulationError(f"ngspice failed on {name}, see {log}")
-    if "Transient op started" in text:
+    if fell_back(text):
         raise SimulationError(f"the operating point of {name} did not converge, see {log}")
     return text
 
