@@ -9,7 +9,7 @@ export SPICE_USERINIT_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists unit test signoff channel trim-noisy clean
+.PHONY: all netlists unit test signoff channel seeds clean
 
 all: netlists
 
@@ -22,12 +22,15 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	  -o $(abspath $(@D)) -N $(notdir $@) $< > $(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; exit 1; }
 
-# Solve the channel once at tt and keep its node voltages as every bench's nodeset
-build/nodeset/channel.spice: $(NETLISTS) benches/nodeset.spice benches/hold.spice benches/board.spice benches/detector.spice spice/rowcharge.spice rowcharge/nodeset.py
+# Solve the channel at every corner of the specification and keep its node voltages as
+# every bench's starting values (rowcharge/nodeset.py says why and how)
+build/nodeset/channel.spice: $(NETLISTS) benches/hold.spice benches/board.spice benches/detector.spice spice/rowcharge.spice rowcharge/nodeset.py $(wildcard benches/seeds/*.spice) signoff/rowcharge.limits.toml
 	@mkdir -p build/nodeset
-	cd build/nodeset && ngspice -b ../../benches/nodeset.spice > nodeset.log 2>&1 || { tail -20 nodeset.log; exit 1; }
-	@! grep -q "Transient op started" build/nodeset/nodeset.log || { echo "nodeset: the operating point did not converge"; exit 1; }
-	$(PYTHON) -m rowcharge.nodeset build/nodeset/channel_op.txt $@
+	$(PYTHON) -m rowcharge.nodeset solve build/nodeset $@
+
+# Write the latest corner solutions back as the committed seeds, after a change of the circuits
+seeds: build/nodeset/channel.spice
+	$(PYTHON) -m rowcharge.nodeset seeds build/nodeset
 
 # Unit tests of the measurement, trim and detector code
 unit:

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 """Baseline bench: SHAPER_OUT at rest for 0 to 5 nA of DC dark current, noise off.
 
-Each dark current gets its own operating point, found with the holds of
-benches/hold.spice (the settled servo), and the shift is taken against 0 nA.
+Each dark current gets its own operating point (the settled servo), found from the
+corner's starting values with S tied as benches/hold.spice says, and the shift is
+taken against 0 nA.
 """
 
 import subprocess
@@ -14,8 +15,26 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from rowcharge.measure import MeasureError, largest_shift  # noqa: E402
 from rowcharge.simulate import SimulationError, printed, run  # noqa: E402
 
+# The tie of S (benches/hold.spice) is moved to the solved S and the op solved again,
+# so that the tie carries no current at any dark current; where Newton misses there,
+# the first op stands and its tie current is printed
 CONTROL = """
 op
+let s_now = v(xdut.xchannel.xreset.s)
+alterparam nodeset_s_level = $&s_now
+reset
+op
+let balance = abs(v(xdut.csa_out) - v(xdut.xchannel.vref))
+if balance > 0.1
+  alterparam nodeset_s_level = 0
+  reset
+  op
+  let balance = abs(v(xdut.csa_out) - v(xdut.xchannel.vref))
+end
+let op_balance_mv = balance * 1000
+echo "op_balance_mv = $&op_balance_mv"
+let tie_pa = i(vhold_s) * 1e12
+echo "tie_pa = $&tie_pa"
 echo "shaper_out_v = $&v(xdut.shaper_out)"
 echo "csa_out_v = $&v(xdut.csa_out)"
 """

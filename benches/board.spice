@@ -1,6 +1,6 @@
 * Test board around the channel
 
-* Deck parameters used here: code (TRIM[4:0]), vth (volts), mon_en (0 or 1)
+* Deck parameters used here: code (TRIM[4:0]), vth (volts), mon_en (0 or 1); vth_train (volts) is the board's own
 .param bit4={floor(code/16)} bit3={floor(code/8)-2*floor(code/16)} bit2={floor(code/4)-2*floor(code/8)}
 .param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
 
@@ -21,7 +21,10 @@ rtrim1 trim1_drive trim1 1k
 rtrim0 trim0_drive trim0 1k
 vmon_en mon_en_drive 0 {vdd*mon_en}
 rmon_en mon_en_drive mon_en 1k
-vvth vth_drive 0 {vth}
+* VTH starts at vth and may step to vth_train by 2 us (the channel bench's threshold),
+* so that every operating point is solved with the discriminator far from its threshold
+.param vth_train={vth}
+vvth vth_drive 0 pwl(0 {vth} 1u {vth} 2u {vth_train})
 rvth vth_drive vth 1k
 cvth vth 0 10p
 rtest test_drive test 50

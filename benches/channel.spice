@@ -28,10 +28,27 @@ vevent event 0 pwl(
 
 .control
 set num_threads=1
-alterparam in_shift = $&in_shift
-alterparam s_shift = $&s_shift
-alterparam t_release = 0.5u
-alterparam hold_inductance = 1p
+* Starting values of the nearest corner (benches/hold.spice); where Newton misses the
+* balanced reset pair, the tie of S is moved and the op solved again
+alterparam nodeset_temp = $temp
+reset
+op
+let balance = abs(v(xdut.csa_out) - v(xdut.xchannel.vref))
+foreach offset 0.02 -0.02 0.05 -0.05
+  if balance > 0.1
+    alterparam nodeset_s_offset = $offset
+    reset
+    op
+    let balance = abs(v(xdut.csa_out) - v(xdut.xchannel.vref))
+  end
+end
+let op_balance_mv = balance * 1000
+echo "op_balance_mv = $&op_balance_mv"
+* No analysis runs on an operating point that is off balance
+if balance > 0.1
+  quit
+end
+destroy all
 reset
 save xdut.shaper_out hit
 tran 5n 20u
@@ -40,7 +57,8 @@ meas tran base avg v(xdut.shaper_out) from=1u to=5u
 meas tran top max v(xdut.shaper_out) from=5u to=15u
 let threshold = base + 0.8 * (top - base) / 3
 echo "vth_v = $&threshold"
-alter vvth dc = threshold
+alterparam vth_train = $&threshold
+reset
 tran 5n 380u
 wrdata channel_train.txt v(hit)
 .endc

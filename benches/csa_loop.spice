@@ -13,7 +13,7 @@ xchannel vdd vss in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon
 + amp_out csa_out s1a s1 s2a shaper_out rowcharge_open
 .ends
 xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon amp_out csa_out s1a s1 s2a shaper_out bench_open
-.include build/nodeset/channel.spice
+.include build/nodeset/channel_open.spice
 .include benches/hold.spice
 
 * Break the loop between the follower and everything it drives
@@ -22,17 +22,33 @@ iinject 0 csa_out dc 0 ac {iinj}
 
 .control
 set num_threads=1
-* Hold the operating point through the inductors
-alterparam in_shift = $&in_shift
-alterparam s_shift = $&s_shift
+* Starting values of the nearest corner (benches/hold.spice); where Newton misses the
+* balanced reset pair, the tie of S is moved and the op solved again
+alterparam nodeset_temp = $temp
+reset
+op
+let balance = abs(v(csa_out) - v(xdut.xchannel.vref))
+foreach offset 0.02 -0.02 0.05 -0.05
+  if balance > 0.1
+    alterparam nodeset_s_offset = $offset
+    reset
+    op
+    let balance = abs(v(csa_out) - v(xdut.xchannel.vref))
+  end
+end
+let op_balance_mv = balance * 1000
+echo "op_balance_mv = $&op_balance_mv"
+* No analysis runs on an operating point that is off balance
+if balance > 0.1
+  quit
+end
+destroy all
 reset
 save csa_out i(vinject)
 ac dec 40 1k 1g
 wrdata csa_loop_voltage.txt real(v(csa_out)) imag(v(csa_out)) real(i(vinject)) imag(i(vinject))
 alterparam vinj = 0
 alterparam iinj = 1
-alterparam in_shift = $&in_shift
-alterparam s_shift = $&s_shift
 reset
 ac dec 40 1k 1g
 wrdata csa_loop_current.txt real(v(csa_out)) imag(v(csa_out)) real(i(vinject)) imag(i(vinject))

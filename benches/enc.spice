@@ -11,19 +11,33 @@ xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon rowchar
 .include benches/hold.spice
 .control
 set num_threads=1
-* Hold the operating point through the inductors for .noise
-alterparam in_shift = $&in_shift
-alterparam s_shift = $&s_shift
+* Starting values of the nearest corner (benches/hold.spice); where Newton misses the
+* balanced reset pair, the tie of S is moved and the op solved again
+alterparam nodeset_temp = $temp
+reset
+op
+let balance = abs(v(xdut.csa_out) - v(xdut.xchannel.vref))
+foreach offset 0.02 -0.02 0.05 -0.05
+  if balance > 0.1
+    alterparam nodeset_s_offset = $offset
+    reset
+    op
+    let balance = abs(v(xdut.csa_out) - v(xdut.xchannel.vref))
+  end
+end
+let op_balance_mv = balance * 1000
+echo "op_balance_mv = $&op_balance_mv"
+* No analysis runs on an operating point that is off balance
+if balance > 0.1
+  quit
+end
+destroy all
 reset
 noise v(xdut.shaper_out) vevent dec 40 100 100meg
 setplot noise1
 wrdata enc_noise.txt onoise_spectrum
 setplot const
 alterparam noise_resistor = 0
-alterparam in_shift = $&in_shift
-alterparam s_shift = $&s_shift
-alterparam t_release = 0.5u
-alterparam hold_inductance = 1p
 reset
 tran 5n 17u
 wrdata enc_pulse.txt v(xdut.shaper_out)

@@ -13,7 +13,7 @@ xchannel vdd vss in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon
 + amp_out csa_out s1a s1 s2a shaper_out rowcharge_open
 .ends
 xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon csa_out csa_out s1a s1 s2a shaper_out bench_open
-.include build/nodeset/channel.spice
+.include build/nodeset/channel_open.spice
 .include benches/hold.spice
 
 * Break each stage at its amplifier output
@@ -24,32 +24,44 @@ iinject2 0 shaper_out dc 0 ac {iinj2}
 
 .control
 set num_threads=1
+* Starting values of the nearest corner (benches/hold.spice); where Newton misses the
+* balanced reset pair, the tie of S is moved and the op solved again
+alterparam nodeset_temp = $temp
+reset
+op
+let balance = abs(v(csa_out) - v(xdut.xchannel.vref))
+foreach offset 0.02 -0.02 0.05 -0.05
+  if balance > 0.1
+    alterparam nodeset_s_offset = $offset
+    reset
+    op
+    let balance = abs(v(csa_out) - v(xdut.xchannel.vref))
+  end
+end
+let op_balance_mv = balance * 1000
+echo "op_balance_mv = $&op_balance_mv"
+* No analysis runs on an operating point that is off balance
+if balance > 0.1
+  quit
+end
+destroy all
 save s1 shaper_out i(vinject1) i(vinject2)
-* Hold the operating point through the inductors
 alterparam vinj1 = 1
-alterparam in_shift = $&in_shift
-alterparam s_shift = $&s_shift
 reset
 ac dec 40 100 1g
 wrdata stage1_voltage.txt real(v(s1)) imag(v(s1)) real(i(vinject1)) imag(i(vinject1))
 alterparam vinj1 = 0
 alterparam iinj1 = 1
-alterparam in_shift = $&in_shift
-alterparam s_shift = $&s_shift
 reset
 ac dec 40 100 1g
 wrdata stage1_current.txt real(v(s1)) imag(v(s1)) real(i(vinject1)) imag(i(vinject1))
 alterparam iinj1 = 0
 alterparam vinj2 = 1
-alterparam in_shift = $&in_shift
-alterparam s_shift = $&s_shift
 reset
 ac dec 40 100 1g
 wrdata stage2_voltage.txt real(v(shaper_out)) imag(v(shaper_out)) real(i(vinject2)) imag(i(vinject2))
 alterparam vinj2 = 0
 alterparam iinj2 = 1
-alterparam in_shift = $&in_shift
-alterparam s_shift = $&s_shift
 reset
 ac dec 40 100 1g
 wrdata stage2_current.txt real(v(shaper_out)) imag(v(shaper_out)) real(i(vinject2)) imag(i(vinject2))

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Trim bench: the product trim search on the simulated channel.
 
-Each code is simulated from its own operating point, found with the holds of
-benches/hold.spice, which stands for a tester that waits for the dark-current servo
-to settle after every code change. TEST steps down by 20 mV (1 fC through Cinj) and
+Each code is simulated from its own operating point (the settled servo, found
+from the corner's starting values with S tied as benches/hold.spice says), which
+stands for a tester that waits for the dark-current servo to settle after every
+code change. TEST steps down by 20 mV (1 fC through Cinj) and
 MON is read with MON_EN high and a 10 pF pad load. The detector carries 1 nA DC with
 its shot noise off, and one decay is taken a code.
 """
@@ -22,11 +23,6 @@ NOMINAL_CODE = 12
 STEP_TIME = 40e-6
 
 CONTROL = """
-alterparam in_shift = $&in_shift
-alterparam s_shift = $&s_shift
-alterparam t_release = 0.5u
-alterparam hold_inductance = 1p
-reset
 save mon
 tran 50n 105u
 wrdata {wave} v(mon)

@@ -55,9 +55,25 @@ No operating point with the real CSA
    at IN ran away. The compensation source is now four units (L = 40 um, still
    saturated with 0.3 V across it), and C_LC grew from 4 pF to 6 pF to keep the fall
    rate under 0.01/tau_f with its larger gm. Because S integrates pA currents with no
-   DC conductance, the benches still find the operating point by holding IN and S
-   and moving the holds until they carry almost no current (``benches/hold.spice``),
-   starting Newton from a solved operating point at tt.
+   DC conductance, the benches first found the operating point by holding IN and S
+   and moving the holds until they carry almost no current, starting Newton from a
+   solved operating point at tt.
+
+Operating-point search too slow for CI, and wrong at the corners
+   The held search took 33 ops of 3 to 5 s each (gmin stepping whenever a held IN put
+   the CSA on a rail), six to twelve minutes at a corner, and it repeated for every
+   trim code, so that a whole sign-off run would have taken hours. At ss_cold it did
+   not converge at all and left the holds carrying 70 pA and 92 pA. Two findings gave
+   the fix: with S tied through 1 Tohm (a servo loop gain of about 130 instead of an
+   infinite one) and IN free, Newton converges in about 60 iterations (0.4 s) from a
+   nodeset of the same corner, at any trim code and dark current, provided the DAC's
+   bit nodes get no starting value; and a nodeset of another corner fails, because IN
+   moves by up to 0.4 V between corners. The benches now tie S through 1 Tohm and
+   start from the nearest corner's solution (``benches/hold.spice``,
+   ``rowcharge/nodeset.py``); ss_cold was found from ss_hot by a DC sweep of
+   temperature. At ff_cold one trim code (4) still fell back to the transient op with
+   the tie at the corner's S, and converged with the tie moved by 20 mV or 50 mV
+   either way, so each deck retries so while the reset pair is off balance.
 
 Shaper
 ------
@@ -99,8 +115,8 @@ Benches
 Operating point from the transient fallback
    When Newton, gmin and source stepping fail, ngspice runs 10 us of transient and goes
    on from there, which left VREF at 0.38 V and S at VDD while the log said the
-   operating point was found. Every bench post now refuses a log that shows the
-   fallback.
+   operating point was found. Every bench post now refuses a run whose op leaves the
+   reset pair off balance or whose analysis shows the fallback.
 
 Channel plan
 ------------

@@ -13,7 +13,7 @@ import numpy as np
 
 from rowcharge import measure
 from rowcharge.measure import ELECTRON, MeasureError
-from rowcharge.simulate import fell_back
+from rowcharge.simulate import operating_point_error
 from rowcharge.waveform import WaveformError, read_trace, read_traces
 
 LINEARITY_CHARGES = {"1f": 1.0, "2f": 2.0, "4f": 4.0, "8f": 8.0, "15f": 15.0}
@@ -26,16 +26,14 @@ HIT_WINDOW = 3e-6
 
 
 def check_operating_point(folder):
-    """Refuse a run whose operating point came from ngspice's transient fallback.
-
-    When Newton, gmin and source stepping all fail, ngspice runs a short transient and
-    goes on from wherever it stopped, which leaves slow nodes (the servo) unsettled.
-    """
+    """Refuse a run whose operating point is off balance or came from ngspice's transient
+    fallback (rowcharge.simulate.operating_point_error says which are allowed)."""
     log = folder / "run.log"
     if not log.is_file():
         raise WaveformError(f"{log}: no simulator log to check")
-    if fell_back(log.read_text(errors="replace")):
-        raise MeasureError("the operating point did not converge (ngspice fell back to a transient)")
+    problem = operating_point_error(log.read_text(errors="replace"))
+    if problem:
+        raise MeasureError(problem)
 
 
 def complex_run(path):

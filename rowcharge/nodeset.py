@@ -1,52 +1,352 @@
-"""Starting values for the channel's operating point.
+"""Starting values for the channel's operating point at each corner.
 
-Reads the `print all` listing of a solved operating point and writes a .nodeset card
-for every node inside the channel, so that Newton starts next to the solution.
-Run as `python3 -m rowcharge.nodeset LISTING OUTPUT`.
+The servo node S of the reset integrates pA currents and the CSA has a DC gain of
+about 4000, so Newton converges only when it starts within a few mV of the solution
+(IN within a few mV); from ngspice's own start it falls back to a transient op that
+ends on a rail. The benches therefore start Newton from a .nodeset card that this
+module writes from solved operating points, one per corner of the specification.
+
+`python3 -m rowcharge.nodeset solve FOLDER OUTPUT` solves the channel (code 12, 1 nA
+dark current, 3 pF) at each corner from its committed seed (benches/seeds/CORNER.spice,
+the corner's solution when the seeds were written). Should a seed fail after a change
+of the circuits, the corner is tried from a solved neighbour: at the neighbour's
+temperature followed by a DC sweep of temperature to its own, else directly at its own.
+The seeds were found so: tt with the holds of an earlier bench (IN and S held and
+bisected), ss_hot from tt with gmin stepping, ss_cold from ss_hot by the temperature
+sweep, ff_cold from tt. `make seeds` writes the latest solutions back as seeds. Each step is checked: no transient-op fallback,
+and the reset pair balanced (CSA_OUT within 0.1 V of VREF). OUTPUT is a card whose
+values are chosen, by parameters, for the corner nearest in supply and temperature.
+
+The solve also writes OUTPUT with _open before its suffix, for the benches that open
+the channel's loops. `python3 -m rowcharge.nodeset LISTING OUTPUT` writes a plain card
+from one `print all` listing.
 """
 
+import math
+import os
 import re
+import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "rowcharge.limits.toml"
+CELLS = ["bias", "csa", "reset", "dac", "monitor", "shaper", "discriminator"]
+
 PREFIX = "xdut."
+S_NODE = "xdut.xchannel.xreset.s"
 
-# The channel's own nets become bench nets when a loop bench opens the channel
-OPEN_ALIASES = {"csa_out": ["csa_out", "amp_out"], "s1": ["s1", "s1a"], "shaper_out": ["shaper_out", "s2a"]}
+# The channel's own nets become bench nets when a loop bench opens the channel (AMP_OUT
+# is tied to CSA_OUT by the injection source, so it needs no value of its own)
+OPEN_ALIASES = {"csa_out": ["csa_out"], "s1": ["s1", "s1a"], "shaper_out": ["shaper_out", "s2a"]}
+
+# Nodes that follow the trim code rather than the analog state; a start at code 12's
+# logic levels sends Newton astray at other codes, so they get no starting value
+CODE_NODES = re.compile(r"xdac\.bit\d$")
+
+# The order of solves: (corner, solved neighbour to start from if its own seed fails)
+CHAIN = [("tt", None), ("ss_hot", "tt"), ("ss_cold", "ss_hot"), ("ff_cold", "tt")]
+
+# The seeds: each corner's solution, committed, because ngspice alone finds none of them
+SEEDS = ROOT / "benches" / "seeds"
+
+# Scales of the distance that picks a corner's starting values: volts and kelvin
+VDD_SCALE = 0.3
+TEMP_SCALE = 35.0
+BALANCE_LIMIT = 0.1
+SWEEP_STEP = 5.0
+
+RES = {"wcs": "res_wcs", "bcs": "res_bcs", None: "res_typ", "typ": "res_typ"}
+CAP = {"wcs": "cap_wcs", "bcs": "cap_bcs", None: "cap_typ", "typ": "cap_typ"}
 
 
-def nodeset_card(listing):
-    """The .nodeset card for every node voltage in a `print all` listing.
+class NodesetError(RuntimeError):
+    """A solve that failed, or a listing that holds no channel."""
 
-    Nodes that a deck does not have are ignored by ngspice, so one card serves the
-    closed channel and the benches that open its loops.
-    """
-    entries = []
+
+def node_values(listing):
+    """Node voltages of the channel from a `print all` listing, as {name: volts}."""
+    values = {}
     for line in listing.splitlines():
         match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
         if not match:
             continue
         name, value = match.groups()
+        try:
+            values[name] = float(value)
+        except ValueError:
+            continue
+    return values
+
+
+def last_point(raw_text):
+    """Node voltages at the last point of an ngspice ASCII rawfile, as {name: volts}."""
+    lines = raw_text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError) as error:
+        raise NodesetError("not an ngspice ASCII rawfile") from error
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.split()
+        if len(fields) < 3:
+            raise NodesetError(f"garbled variable line in rawfile: {line!r}")
+        name = fields[1]
+        match = re.fullmatch(r"v\((.*)\)", name)
+        names.append(match[1] if match else name)
+    numbers = " ".join(lines[values_at:]).split()
+    # Each point is its index followed by one value a variable
+    width = count + 1
+    if len(numbers) < width or len(numbers) % width:
+        raise NodesetError("rawfile values are incomplete")
+    try:
+        point = [float(text) for text in numbers[-width:][1:]]
+    except ValueError as error:
+        raise NodesetError("rawfile holds a value that is not a number") from error
+    return dict(zip(names, point))
+
+
+def channel_nodes(values, opened=False):
+    """The channel's nodes that take a starting value, as (name in the deck, solved name).
+
+    opened: the deck opens the channel's loops (benches/csa_loop.spice), so that the
+    nets of OPEN_ALIASES are bench nets under other names."""
+    entries = []
+    for name, value in values.items():
         if "#" in name or not (name == "in" or name.startswith(PREFIX)):
             continue
         # Skip the kit models' inner nodes (x1.xc1.1, x1.xr1.dt), which ngspice refuses in .nodeset
         last = name.rsplit(".", 1)[-1]
-        if last == "dt" or last[:1].isdigit():
+        if last == "dt" or last[:1].isdigit() or CODE_NODES.search(name):
             continue
-        value = float(value)
-        names = [name]
+        if not math.isfinite(value):
+            raise NodesetError(f"node {name} is not finite")
         inner = name[len(PREFIX):] if name.startswith(PREFIX) else None
-        if inner in OPEN_ALIASES:
-            names += OPEN_ALIASES[inner]
-        entries += [f"+ v({each})={value:.6g}" for each in names]
-    if not any(entry.startswith(f"+ v({PREFIX}xchannel.") for entry in entries):
-        raise ValueError("the listing holds no node of the channel")
-    return "* Starting values of the channel's operating point, written by rowcharge.nodeset\n.nodeset\n" + "\n".join(entries) + "\n"
+        aliases = OPEN_ALIASES[inner] if opened and inner in OPEN_ALIASES else [name]
+        entries += [(alias, name) for alias in aliases]
+    if not any(name.startswith(PREFIX + "xchannel.") for name, _ in entries):
+        raise NodesetError("the listing holds no node of the channel")
+    return entries
+
+
+def nodeset_card(listing):
+    """A plain .nodeset card for every channel node of one `print all` listing."""
+    values = node_values(listing)
+    try:
+        entries = channel_nodes(values)
+    except NodesetError as error:
+        raise ValueError(str(error)) from error
+    body = "\n".join(f"+ v({alias})={values[name]:.6g}" for alias, name in entries)
+    return "* Starting values of the channel's operating point, written by rowcharge.nodeset\n.nodeset\n" + body + "\n"
+
+
+def corner_card(solutions, corners, opened=False):
+    """A .nodeset card whose values are those of the corner nearest in supply and temperature.
+
+    solutions: {corner: {node: volts}}; corners: {corner: (vdd, temp)}. The deck sets
+    nodeset_temp to its temperature ($temp) and resets; vdd is the deck's own parameter.
+    Each node gets a card of its own, and only nodes that the deck has: a card with a
+    parameter on a node that the deck lacks is an error in ngspice.
+    """
+    names = list(solutions)
+    if not names:
+        raise NodesetError("no corner solved")
+    common = None
+    for name in names:
+        keys = {alias: node for alias, node in channel_nodes(solutions[name], opened)}
+        common = keys if common is None else {alias: node for alias, node in common.items() if alias in keys}
+    if S_NODE not in common:
+        raise NodesetError("the servo node S is missing from a solution")
+    lines = ["* Starting values of the channel's operating point at the corners of the specification,",
+             "* written by rowcharge.nodeset from the solves in build/nodeset; not to be edited",
+             "* Corners: " + ", ".join(f"{name} ({corners[name][0]} V, {corners[name][1]} C)" for name in names),
+             ".param nodeset_temp=27"]
+    for index, name in enumerate(names):
+        vdd, temp = corners[name]
+        lines.append(f".param nodeset_d{index}={{((vdd-{vdd})/{VDD_SCALE})**2+((nodeset_temp-{temp})/{TEMP_SCALE})**2}}")
+    choice = str(len(names) - 1)
+    for index in range(len(names) - 2, -1, -1):
+        others = [f"nodeset_d{k}" for k in range(index + 1, len(names))]
+        smallest = others[0]
+        for other in others[1:]:
+            smallest = f"min({smallest},{other})"
+        choice = f"(nodeset_d{index}<={smallest} ? {index} : {choice})"
+    lines.append(f".param nodeset_corner={{{choice}}}")
+    nodes = sorted(set(common.values()))
+    number = {node: k for k, node in enumerate(nodes)}
+    for node in nodes:
+        pick = f"{solutions[names[-1]][node]:.6g}"
+        for index in range(len(names) - 2, -1, -1):
+            pick = f"(nodeset_corner=={index} ? {solutions[names[index]][node]:.6g} : {pick})"
+        lines.append(f".param nodeset_v{number[node]}={{{pick}}}")
+    # The tie of S: the corner's S plus an offset that the decks move when Newton misses,
+    # or a level of the deck's own (nodeset_s_level above zero)
+    lines.append(".param nodeset_s_offset=0 nodeset_s_level=0")
+    lines.append(f".param nodeset_s={{nodeset_s_level > 0 ? nodeset_s_level : nodeset_v{number[S_NODE]}+nodeset_s_offset}}")
+    # One card a node: ngspice loses its place in a card after a node that the deck lacks
+    lines += [f".nodeset v({alias})={{nodeset_v{number[node]}}}" for alias, node in sorted(common.items())]
+    return "\n".join(lines) + "\n"
+
+
+def read_corners():
+    """The specification's corners: {name: dict of process, res, cap, vdd, temp}."""
+    data = tomllib.loads(LIMITS.read_text())
+    corners = {entry["name"]: entry for entry in data.get("corner", [])}
+    if not corners:
+        raise NodesetError(f"{LIMITS} names no corner")
+    return corners
+
+
+DECK = """nodeset solve {step}: channel at {corner}, code 12, 1 nA dark current, S tied through 1 Tohm
+.lib {models}/cornerMOShv.lib mos_{process}
+.lib {models}/cornerRES.lib {res}
+.lib {models}/cornerCAP.lib {cap}
+{cells}
+.param vdd={vdd}
+.param cdet=3p idark=1n tcoll=100n shot_noise=0 noise_current=1n noise_step=10n noise_resistor=0
+.param code=12 vth=2.5 mon_en=0
+.param nodeset_s={s_level}
+.include {root}/benches/detector.spice
+.include {root}/spice/rowcharge.spice
+.include {root}/benches/board.spice
+vevent event 0 0
+vtest test_drive 0 1.65
+xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon rowcharge
+{start}
+.include {root}/benches/hold.spice
+.temp {first}
+.options method=gear reltol=1e-4 itl1=1000 itl2=1000
+.control
+set num_threads=1
+{analysis}
+set filetype=ascii
+write {raw}
+.endc
+.end
+"""
+
+
+def solve_step(folder, corner, spec, start, first):
+    """Solve one corner, from start ({node: volts} or None) at temperature first, then by a
+    temperature sweep to the corner's own; return its node voltages."""
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    last = float(spec["temp"])
+    first = last if first is None else float(first)
+    step_c = SWEEP_STEP if last >= first else -SWEEP_STEP
+    analysis = "op" if first == last else f"dc temp {first} {last} {step_c}"
+    start_file = folder / f"{corner}_start.spice"
+    s_level = start[S_NODE]
+    start_file.write_text(nodeset_card("\n".join(f"{k} = {v}" for k, v in start.items())))
+    start_line = f".include {start_file}"
+    name = f"{corner}_from_{first:g}"
+    raw = folder / f"{name}.raw"
+    deck = folder / f"{name}.spice"
+    deck.write_text(DECK.format(
+        step=corner, corner=corner, models=models, process=spec.get("process", "tt"),
+        res=RES[spec.get("res")], cap=CAP[spec.get("cap")], vdd=spec["vdd"], s_level=f"{s_level:.6g}", analysis=analysis,
+        cells="\n".join(f".include {ROOT}/build/netlist/{cell}.spice" for cell in CELLS),
+        root=ROOT, start=start_line, first=first, raw=raw))
+    log = folder / f"{name}.log"
+    if raw.exists():
+        raw.unlink()
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT,
+                                cwd=folder, timeout=900)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or not raw.exists():
+        raise NodesetError(f"ngspice failed on the {corner} solve, see {log}")
+    if "Transient op started" in text:
+        raise NodesetError(f"the {corner} solve fell back to ngspice's transient op, see {log}")
+    values = last_point(raw.read_text())
+    for node in ("xdut.csa_out", "xdut.xchannel.vref", S_NODE):
+        if node not in values:
+            raise NodesetError(f"the {corner} solve has no node {node}")
+    balance = values["xdut.csa_out"] - values["xdut.xchannel.vref"]
+    if abs(balance) > BALANCE_LIMIT:
+        raise NodesetError(f"the {corner} solve left the reset pair off balance by {balance:.3f} V, see {log}")
+    print(f"nodeset: {corner} solved, S {values[S_NODE]:.4f} V, IN {values['in']:.4f} V, "
+          f"CSA_OUT - VREF {balance * 1e3:.2f} mV", flush=True)
+    return values
+
+
+def read_seed(corner):
+    """The committed seed of a corner, as {node: volts}."""
+    path = SEEDS / f"{corner}.spice"
+    if not path.is_file():
+        raise NodesetError(f"{path} is missing")
+    values = node_values(path.read_text().replace("+ v(", "").replace(")=", " = "))
+    if S_NODE not in values:
+        raise NodesetError(f"{path} holds no value for S")
+    return values
+
+
+def solve(folder, output):
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    corners = read_corners()
+    planned = [step[0] for step in CHAIN]
+    unplanned = sorted(set(corners) - set(planned))
+    if unplanned:
+        raise NodesetError(f"no solve is planned for corner(s) {', '.join(unplanned)}")
+    solutions = {}
+    for corner, neighbour in CHAIN:
+        # From the corner's own seed; else from the solved neighbour, by a sweep of
+        # temperature from the neighbour's, else directly at the corner's own
+        attempts = [(read_seed(corner), None)]
+        if neighbour in solutions:
+            here, there = float(corners[corner]["temp"]), float(corners[neighbour]["temp"])
+            attempts += [(solutions[neighbour], there)] if there != here else []
+            attempts += [(solutions[neighbour], None)]
+        failures = []
+        for start, first in attempts:
+            try:
+                solutions[corner] = solve_step(folder, corner, corners[corner], start, first)
+                break
+            except NodesetError as error:
+                failures.append(str(error))
+        else:
+            raise NodesetError(f"{corner} did not solve (after a change of the circuits, solve it by hand "
+                               f"and run make seeds): " + "; ".join(failures))
+        (folder / f"{corner}_solution.spice").write_text(seed_card(corner, solutions[corner]))
+    ordered = {name: solutions[name] for name in corners}
+    places = {name: (float(corners[name]["vdd"]), float(corners[name]["temp"])) for name in corners}
+    Path(output).write_text(corner_card(ordered, places))
+    opened = Path(output).with_name(Path(output).stem + "_open.spice")
+    opened.write_text(corner_card(ordered, places, opened=True))
+    print(f"nodeset: {len(ordered)} corners written to {output}")
+
+
+def seed_card(corner, values):
+    """A committed seed: one corner's solution as a plain card."""
+    body = "\n".join(f"+ v({alias})={values[name]:.6g}" for alias, name in channel_nodes(values)
+                     if alias == name)
+    return (f"* Seed of the operating-point solve at {corner} (code 12, 1 nA dark current),\n"
+            "* generated by `make seeds` (python3 -m rowcharge.nodeset seeds) from build/nodeset; not to be edited\n"
+            ".nodeset\n" + body + "\n")
 
 
 def main(argv):
+    if len(argv) == 3 and argv[1] == "seeds":
+        for corner in read_corners():
+            source = Path(argv[2]) / f"{corner}_solution.spice"
+            if not source.is_file():
+                print(f"nodeset: {source} is missing; run the solve first", file=sys.stderr)
+                return 1
+            (SEEDS / f"{corner}.spice").write_text(source.read_text())
+        print(f"nodeset: seeds written to {SEEDS}")
+        return 0
+    if len(argv) == 4 and argv[1] == "solve":
+        try:
+            solve(argv[2], argv[3])
+        except (NodesetError, subprocess.TimeoutExpired) as error:
+            print(f"nodeset: {error}", file=sys.stderr)
+            return 1
+        return 0
     if len(argv) != 3:
-        print("usage: python3 -m rowcharge.nodeset LISTING OUTPUT", file=sys.stderr)
+        print("usage: python3 -m rowcharge.nodeset solve FOLDER OUTPUT | LISTING OUTPUT", file=sys.stderr)
         return 2
     source = Path(argv[1])
     if not source.is_file():

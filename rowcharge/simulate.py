@@ -23,10 +23,56 @@ xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon rowchar
 """
 
 
-def fell_back(log_text):
-    """True when ngspice took its operating point from the short transient it runs
-    after Newton, gmin and source stepping have all failed."""
-    return "Transient op started" in log_text
+# Starting values of the nearest corner (benches/hold.spice); where Newton misses the
+# balanced reset pair, the tie of S is moved and the op solved again
+PROBE = """alterparam nodeset_temp = $temp
+reset
+op
+let balance = abs(v(xdut.csa_out) - v(xdut.xchannel.vref))
+foreach offset 0.02 -0.02 0.05 -0.05
+  if balance > 0.1
+    alterparam nodeset_s_offset = $offset
+    reset
+    op
+    let balance = abs(v(xdut.csa_out) - v(xdut.xchannel.vref))
+  end
+end
+let op_balance_mv = balance * 1000
+echo "op_balance_mv = $&op_balance_mv"
+* No analysis runs on an operating point that is off balance
+if balance > 0.1
+  quit
+end
+destroy all
+"""
+
+# Largest distance of CSA_OUT from VREF in a settled operating point, from the servo's
+# balance: the pair is balanced within a few mV at every corner and code
+BALANCE_LIMIT_MV = 100.0
+
+
+def operating_point_error(log_text):
+    """Why a run's operating point cannot be used, or None.
+
+    The decks solve the op first, retrying with the tie of S moved while the reset pair is
+    off balance, and print op_balance_mv. ngspice's transient fallback (a short transient
+    run after Newton, gmin and source stepping fail, which leaves the servo wherever it
+    stopped) is allowed only in those retries, before the last such line, never in an
+    analysis.
+    """
+    matches = list(re.finditer(r"(?m)^op_balance_mv\s*=\s*(\S+)", log_text))
+    match = matches[-1] if matches else None
+    if not match:
+        return "the deck printed no op_balance_mv"
+    try:
+        balance = float(match[1])
+    except ValueError:
+        return f"op_balance_mv is not a number: {match[1]}"
+    if not balance <= BALANCE_LIMIT_MV:
+        return f"no operating point with the reset pair balanced (CSA_OUT - VREF {balance:.1f} mV)"
+    if "Transient op started" in log_text[match.end():]:
+        return "an analysis took its operating point from ngspice's transient fallback"
+    return None
 
 
 class SimulationError(RuntimeError):
@@ -47,16 +93,17 @@ def run(name, title, control, code=12, idark="1n", mon_en=0, test="1.65"):
     deck = folder / f"{name}.sp"
     deck.write_text(PRELUDE.format(title=title, header=header, netlist=netlist, idark=idark, code=code,
                                    mon_en=mon_en, test=test, root=ROOT)
-                    + ".control\n" + control.strip() + "\n.endc\n.end\n")
+                    + ".control\nset num_threads=1\n" + PROBE + control.strip() + "\n.endc\n.end\n")
     log = folder / f"{name}.log"
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT,
                                 cwd=folder, timeout=1800)
     text = log.read_text(errors="replace")
+    problem = operating_point_error(text)
+    if problem:
+        raise SimulationError(f"{name}: {problem}, see {log}")
     if result.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)", text):
         raise SimulationError(f"ngspice failed on {name}, see {log}")
-    if fell_back(text):
-        raise SimulationError(f"the operating point of {name} did not converge, see {log}")
     return text
 
 

@@ -8,12 +8,29 @@ from rowcharge.measure import MeasureError
 from rowcharge.waveform import WaveformError
 
 
-def write_log(folder, text="Note: Simulation executed from .control section\n"):
+def write_log(folder, text="op_balance_mv = 0.29\nNote: Simulation executed from .control section\n"):
     (folder / "run.log").write_text(text)
 
 
-def test_fallback_operating_point_fails(tmp_path):
-    write_log(tmp_path, "Warning: source stepping failed\nNote: Transient op started\n")
+def test_balanced_operating_point_passes(tmp_path):
+    write_log(tmp_path)
+    benches.check_operating_point(tmp_path)
+
+
+def test_fallback_in_a_retried_probe_passes(tmp_path):
+    write_log(tmp_path, "Note: Transient op started\nop_balance_mv = 0.3\n")
+    benches.check_operating_point(tmp_path)
+
+
+@pytest.mark.parametrize("text", [
+    "op_balance_mv = 0.3\nWarning: source stepping failed\nNote: Transient op started\n",  # in the analysis
+    "Note: Transient op started\nop_balance_mv = 1519.7\n",  # CSA_OUT on a rail
+    "op_balance_mv = nan\n",
+    "op_balance_mv = many\n",
+    "Note: Simulation executed from .control section\n",  # no balance printed
+])
+def test_unusable_operating_point_fails(tmp_path, text):
+    write_log(tmp_path, text)
     with pytest.raises(MeasureError):
         benches.check_operating_point(tmp_path)
 

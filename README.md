@@ -25,26 +25,33 @@ term reaches the shaper.
 ## Results
 
 Every figure below is on the schematic (leaf netlists from xschem, kit models, estimated
-wire loads) at tt (3.3 V, 27 C), from `signoff sim signoff/rowcharge.toml BENCH --corner tt
---samples 0` on 2026-12-23. The other corners and the mismatch samples have not been run
-whole yet. The ENC is an estimate from .noise.
+wire loads), from `signoff run signoff/rowcharge.toml` and `signoff sim
+signoff/rowcharge.toml BENCH` on 2026-12-23 (the trim at ff_cold, the channel at every
+corner, and the baseline, linearity and trim mismatch samples from `signoff sim` after
+the last fixes to the operating-point retries). Corners: tt (3.3 V, 27 C), ss_hot
+(3.0 V, 70 C), ss_cold (3.0 V, 0 C), ff_cold (3.6 V, 0 C), with the kit's worst and best
+passives at ss and ff. The ENC is an estimate from .noise.
 
-| Row | Specification's limit | Figure at tt | Bench |
-|---|---|---|---|
-| ENC at 3 pF, 1 us, 1 nA | at most 300 e rms (stretch 220) | 186.9 e rms | enc |
-| Discharge time constant after trim | 9.4 to 10.6 us | 9.94 us at code 12 (codes 8, 10, 11, 12, 16 read 10.99, 10.39, 10.16, 9.94, 9.11 us) | trim |
-| Baseline shift, 0 to 5 nA | at most 10 mV | below 0.01 mV (SHAPER_OUT 1.39897 V at every level) | baseline |
-| Linearity, 1 to 15 fC | at most 1 % | 0.13 % (39.06 mV/fC) | linearity |
-| CSA phase margin, 0 / 5 / 10 pF | at least 50 deg | 74.2 / 87.5 / 89.5 deg | csa_loop |
-| Shaper phase margin | at least 50 deg | 76.5 deg (stage 1), 105.1 deg (stage 2) | shaper_loop |
-| Reset undershoot after 15 fC | at most 10 % | 0.04 % | reset_loop |
-| Power, MON_EN low | at most 1.6 mW | 0.970 mW (294 uA) | power |
-| Peaking time | 900 to 1100 ns | 1003 ns (39.5 mV/fC) | channel |
-| Hit errors over the event train, noise on | 0 | 0 | channel |
-| Model shaper peak against transistors | within 3 % | not built yet | model |
+| Row | Specification's limit | tt | ss_hot | ss_cold | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| ENC at 3 pF, 1 us, 1 nA | at most 300 e rms (stretch 220) | 186.5 | 201.4 | 186.7 | 179.3 | enc |
+| Discharge time constant after trim (us) | 9.4 to 10.6 | 9.94 (code 12) | 10.06 (code 23) | 10.07 (code 12) | 10.12 (code 3) | trim |
+| Time constant at code 12, untrimmed (us) | reported | 9.94 | 12.54 | 10.07 | 8.07 | trim |
+| Baseline shift, 0 to 5 nA (mV) | at most 10 | 0.10 | 0.19 | 0.07 | 0.13 | baseline |
+| Linearity, 1 to 15 fC (%) | at most 1 | 0.11 | 0.16 | 0.20 | 0.12 | linearity |
+| CSA phase margin at 0 / 5 / 10 pF (deg) | at least 50 | 74.6 / 87.7 / 89.6 | 73.6 / 87.3 / 89.4 | 73.5 / 87.1 / 89.2 | 75.6 / 88.1 / 89.8 | csa_loop |
+| Shaper phase margin, smaller stage (deg) | at least 50 | 76.5 | 77.5 | 77.5 | 75.2 | shaper_loop |
+| Reset undershoot after 15 fC (%) | at most 10 | 0.025 | 0.023 | 0.025 | 0.024 | reset_loop |
+| Power, MON_EN low (mW) | at most 1.6 (tt) | 0.970 | | | | power |
+| Peaking time (ns) | 900 to 1100 (tt) | 1003 | 1230 | 1406 | 747 | channel |
+| Gain at SHAPER_OUT (mV/fC) | reported | 38.9 | 35.4 | 35.7 | 43.0 | channel |
+| Hit errors over the event train, noise on | 0 | 0 | 0 | 0 | 0 | channel |
+| Model shaper peak against transistors | within 3 % | not built yet | | | | model |
 
-The channel sits at CSA_OUT = 0.999 V, IN = 2.687 V and S = 2.581 V at 1 nA, and the
-holds carry 1.0 pA and 0.1 pA there.
+Mismatch samples at tt (ten, fixed seeds): baseline shift 0.01 to 1.13 mV, linearity
+0.02 to 0.29 %, time constant after trim 9.89 to 10.10 us.
+
+The channel sits at CSA_OUT = 1.0006 V, IN = 2.6866 V and S = 2.5814 V at tt and 1 nA.
 
 ## Commands
 
@@ -103,13 +110,25 @@ each code from its operating point and takes one noise-free decay.
 
 ## Operating point
 
-The DC operating point of the channel cannot be found by ngspice alone, because the
-servo node integrates pA currents with no DC conductance. Every bench therefore
-includes `benches/hold.spice`, which holds IN and the servo node through switches and
-moves the holds until they carry almost no current, then releases them (transient)
-or keeps them behind 1 MH inductors (.ac and .noise). `make` solves the channel once
-at tt and writes `build/nodeset/channel.spice`, which starts Newton next to the
-solution in every bench.
+ngspice cannot find the channel's DC operating point from its own start: the servo
+node S integrates pA currents with no DC conductance of its own, and the CSA's DC gain
+of about 4000 leaves IN a window of a few mV in which Newton converges. Two things
+make every bench converge at every corner:
+
+- `benches/hold.spice` ties S through a noiseless 1 Tohm resistor to the corner's
+  settled S. This gives the servo a finite DC loop gain (about 130), carries below
+  1 pA, and opens at 0.5 us in a transient, after which the servo runs free.
+- `make` solves the channel at each corner of the specification from its committed
+  seed (`benches/seeds/`, the corner's solution when the seeds were last written) and
+  writes `build/nodeset/channel.spice` (and `channel_open.spice` for the loop
+  benches), whose .nodeset values are those of the corner nearest in supply and
+  temperature. Each deck sets the card's temperature to its own and solves the op;
+  while CSA_OUT is more than 0.1 V from VREF it moves the tie by 20 or 50 mV and
+  solves again, and prints op_balance_mv. Every bench refuses a run whose op is off
+  balance or whose analysis took its op from ngspice's transient fallback.
+
+After a change of the circuits, `make seeds` writes the latest solutions back as the
+seeds (`rowcharge/nodeset.py` says how the seeds were first found).
 
 ## Benches
 
@@ -122,7 +141,7 @@ title line says what it drives, what it measures and which noise is on.
 |---|---|---|
 | enc | `benches/enc.spice` | enc_e from .noise over the peak per electron of a 2 fC transient (an estimate) |
 | trim | `benches/trim.py` | tau_us after the search, tau_untrimmed_us at code 12 |
-| baseline | `benches/baseline.spice` | shift_mv of SHAPER_OUT for 1 to 5 nA against 0 nA |
+| baseline | `benches/baseline.py` | shift_mv of SHAPER_OUT for 1 to 5 nA against 0 nA |
 | linearity | `benches/linearity.spice` | error_pct from 1 to 15 fC |
 | csa_loop | `benches/csa_loop.spice` | pm_deg by Tian's method at the follower output |
 | shaper_loop | `benches/shaper_loop.spice` | pm_min_deg over both stages |
