@@ -25,12 +25,13 @@ term reaches the shaper.
 ## Results
 
 Every figure below is on the schematic (leaf netlists from xschem, kit models, estimated
-wire loads), from `signoff run signoff/rowcharge.toml` and `signoff sim
-signoff/rowcharge.toml BENCH` on 2026-12-23 (the trim at ff_cold, the channel at every
-corner, and the baseline, linearity and trim mismatch samples from `signoff sim` after
-the last fixes to the operating-point retries). Corners: tt (3.3 V, 27 C), ss_hot
+wire loads), from `.ci/run` on a clean clone of commit 8746007 on 2026-12-23, whose
+`signoff run signoff/rowcharge.toml` ended SIGNOFF OPEN (only model_agreement open) in
+635 s; the gain row is from the same channel runs. Corners: tt (3.3 V, 27 C), ss_hot
 (3.0 V, 70 C), ss_cold (3.0 V, 0 C), ff_cold (3.6 V, 0 C), with the kit's worst and best
-passives at ss and ff. The ENC is an estimate from .noise.
+passives at ss and ff. The ENC is an estimate from .noise. In one linearity mismatch
+sample the first op fell back to ngspice's transient op and the retry with the tie of
+S moved converged (signoff notes this); its figures come from the retried op.
 
 | Row | Specification's limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
