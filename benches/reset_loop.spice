@@ -11,27 +11,9 @@ xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon rowchar
 .include benches/hold.spice
 .control
 set num_threads=1
-* Starting values of the nearest corner (benches/hold.spice); where Newton misses the
-* balanced reset pair, the tie of S is moved and the op solved again
-alterparam nodeset_temp = $temp
-reset
-op
-let balance = abs(v(xdut.csa_out) - v(xdut.xchannel.vref))
-foreach offset 0.02 -0.02 0.05 -0.05
-  if balance > 0.1
-    alterparam nodeset_s_offset = $offset
-    reset
-    op
-    let balance = abs(v(xdut.csa_out) - v(xdut.xchannel.vref))
-  end
-end
-let op_balance_mv = balance * 1000
-echo "op_balance_mv = $&op_balance_mv"
-* No analysis runs on an operating point that is off balance
-if balance > 0.1
-  quit
-end
-destroy all
+* Operating point from the nearest corner's starting values
+set probe_node = xdut.csa_out
+.include benches/op_probe.control
 reset
 save xdut.csa_out
 tran 50n 310u

@@ -24,27 +24,9 @@ iinject2 0 shaper_out dc 0 ac {iinj2}
 
 .control
 set num_threads=1
-* Starting values of the nearest corner (benches/hold.spice); where Newton misses the
-* balanced reset pair, the tie of S is moved and the op solved again
-alterparam nodeset_temp = $temp
-reset
-op
-let balance = abs(v(csa_out) - v(xdut.xchannel.vref))
-foreach offset 0.02 -0.02 0.05 -0.05
-  if balance > 0.1
-    alterparam nodeset_s_offset = $offset
-    reset
-    op
-    let balance = abs(v(csa_out) - v(xdut.xchannel.vref))
-  end
-end
-let op_balance_mv = balance * 1000
-echo "op_balance_mv = $&op_balance_mv"
-* No analysis runs on an operating point that is off balance
-if balance > 0.1
-  quit
-end
-destroy all
+* Operating point from the nearest corner's starting values
+set probe_node = csa_out
+.include benches/op_probe.control
 save s1 shaper_out i(vinject1) i(vinject2)
 alterparam vinj1 = 1
 reset

@@ -13,8 +13,9 @@ of the circuits, the corner is tried from a solved neighbour: at the neighbour's
 temperature followed by a DC sweep of temperature to its own, else directly at its own.
 The seeds were found so: tt with the holds of an earlier bench (IN and S held and
 bisected), ss_hot from tt with gmin stepping, ss_cold from ss_hot by the temperature
-sweep, ff_cold from tt. `make seeds` writes the latest solutions back as seeds. Each step is checked: no transient-op fallback,
-and the reset pair balanced (CSA_OUT within 0.1 V of VREF). OUTPUT is a card whose
+sweep, ff_cold from tt. `make seeds` writes the latest solutions back as seeds.
+Each step is checked: no transient-op fallback, and the reset pair balanced (CSA_OUT
+within rowcharge.simulate.BALANCE_LIMIT_MV of VREF). OUTPUT is a card whose
 values are chosen, by parameters, for the corner nearest in supply and temperature.
 
 The solve also writes OUTPUT with _open before its suffix, for the benches that open
@@ -29,6 +30,8 @@ import subprocess
 import sys
 import tomllib
 from pathlib import Path
+
+from rowcharge.simulate import BALANCE_LIMIT_MV, FALLBACK_NOTE
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "rowcharge.limits.toml"
@@ -54,7 +57,6 @@ SEEDS = ROOT / "benches" / "seeds"
 # Scales of the distance that picks a corner's starting values: volts and kelvin
 VDD_SCALE = 0.3
 TEMP_SCALE = 35.0
-BALANCE_LIMIT = 0.1
 SWEEP_STEP = 5.0
 
 RES = {"wcs": "res_wcs", "bcs": "res_bcs", None: "res_typ", "typ": "res_typ"}
@@ -132,15 +134,23 @@ def channel_nodes(values, opened=False):
     return entries
 
 
+def plain_card(values):
+    """The lines of a plain .nodeset card for every channel node of {node: volts}."""
+    return ".nodeset\n" + "\n".join(f"+ v({alias})={values[name]:.6g}" for alias, name in channel_nodes(values)) + "\n"
+
+
+def card_values(text):
+    """{node: volts} of a plain .nodeset card."""
+    return {name: float(value) for name, value in re.findall(r"(?m)^\+ v\((\S+?)\)=(\S+)$", text)}
+
+
 def nodeset_card(listing):
     """A plain .nodeset card for every channel node of one `print all` listing."""
-    values = node_values(listing)
     try:
-        entries = channel_nodes(values)
+        card = plain_card(node_values(listing))
     except NodesetError as error:
         raise ValueError(str(error)) from error
-    body = "\n".join(f"+ v({alias})={values[name]:.6g}" for alias, name in entries)
-    return "* Starting values of the channel's operating point, written by rowcharge.nodeset\n.nodeset\n" + body + "\n"
+    return "* Starting values of the channel's operating point, written by rowcharge.nodeset\n" + card
 
 
 def corner_card(solutions, corners, opened=False):
@@ -239,7 +249,7 @@ def solve_step(folder, corner, spec, start, first):
     analysis = "op" if first == last else f"dc temp {first} {last} {step_c}"
     start_file = folder / f"{corner}_start.spice"
     s_level = start[S_NODE]
-    start_file.write_text(nodeset_card("\n".join(f"{k} = {v}" for k, v in start.items())))
+    start_file.write_text(plain_card(start))
     start_line = f".include {start_file}"
     name = f"{corner}_from_{first:g}"
     raw = folder / f"{name}.raw"
@@ -258,14 +268,14 @@ def solve_step(folder, corner, spec, start, first):
     text = log.read_text(errors="replace")
     if result.returncode != 0 or not raw.exists():
         raise NodesetError(f"ngspice failed on the {corner} solve, see {log}")
-    if "Transient op started" in text:
+    if FALLBACK_NOTE in text:
         raise NodesetError(f"the {corner} solve fell back to ngspice's transient op, see {log}")
     values = last_point(raw.read_text())
     for node in ("xdut.csa_out", "xdut.xchannel.vref", S_NODE):
         if node not in values:
             raise NodesetError(f"the {corner} solve has no node {node}")
     balance = values["xdut.csa_out"] - values["xdut.xchannel.vref"]
-    if abs(balance) > BALANCE_LIMIT:
+    if abs(balance) * 1e3 > BALANCE_LIMIT_MV:
         raise NodesetError(f"the {corner} solve left the reset pair off balance by {balance:.3f} V, see {log}")
     print(f"nodeset: {corner} solved, S {values[S_NODE]:.4f} V, IN {values['in']:.4f} V, "
           f"CSA_OUT - VREF {balance * 1e3:.2f} mV", flush=True)
@@ -277,7 +287,7 @@ def read_seed(corner):
     path = SEEDS / f"{corner}.spice"
     if not path.is_file():
         raise NodesetError(f"{path} is missing")
-    values = node_values(path.read_text().replace("+ v(", "").replace(")=", " = "))
+    values = card_values(path.read_text())
     if S_NODE not in values:
         raise NodesetError(f"{path} holds no value for S")
     return values
@@ -321,11 +331,9 @@ def solve(folder, output):
 
 def seed_card(corner, values):
     """A committed seed: one corner's solution as a plain card."""
-    body = "\n".join(f"+ v({alias})={values[name]:.6g}" for alias, name in channel_nodes(values)
-                     if alias == name)
     return (f"* Seed of the operating-point solve at {corner} (code 12, 1 nA dark current),\n"
             "* generated by `make seeds` (python3 -m rowcharge.nodeset seeds) from build/nodeset; not to be edited\n"
-            ".nodeset\n" + body + "\n")
+            + plain_card(values))
 
 
 def main(argv):

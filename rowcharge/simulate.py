@@ -23,32 +23,13 @@ xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon rowchar
 """
 
 
-# Starting values of the nearest corner (benches/hold.spice); where Newton misses the
-# balanced reset pair, the tie of S is moved and the op solved again
-PROBE = """alterparam nodeset_temp = $temp
-reset
-op
-let balance = abs(v(xdut.csa_out) - v(xdut.xchannel.vref))
-foreach offset 0.02 -0.02 0.05 -0.05
-  if balance > 0.1
-    alterparam nodeset_s_offset = $offset
-    reset
-    op
-    let balance = abs(v(xdut.csa_out) - v(xdut.xchannel.vref))
-  end
-end
-let op_balance_mv = balance * 1000
-echo "op_balance_mv = $&op_balance_mv"
-* No analysis runs on an operating point that is off balance
-if balance > 0.1
-  quit
-end
-destroy all
-"""
-
 # Largest distance of CSA_OUT from VREF in a settled operating point, from the servo's
-# balance: the pair is balanced within a few mV at every corner and code
+# balance: the pair is balanced within a few mV at every corner and code (benches/op_probe.control
+# holds the same limit in volts)
 BALANCE_LIMIT_MV = 100.0
+
+# What ngspice prints when it takes the op from its transient fallback
+FALLBACK_NOTE = "Transient op started"
 
 
 def operating_point_error(log_text):
@@ -70,7 +51,7 @@ def operating_point_error(log_text):
         return f"op_balance_mv is not a number: {match[1]}"
     if not balance <= BALANCE_LIMIT_MV:
         return f"no operating point with the reset pair balanced (CSA_OUT - VREF {balance:.1f} mV)"
-    if "Transient op started" in log_text[match.end():]:
+    if FALLBACK_NOTE in log_text[match.end():]:
         return "an analysis took its operating point from ngspice's transient fallback"
     return None
 
@@ -93,7 +74,8 @@ def run(name, title, control, code=12, idark="1n", mon_en=0, test="1.65"):
     deck = folder / f"{name}.sp"
     deck.write_text(PRELUDE.format(title=title, header=header, netlist=netlist, idark=idark, code=code,
                                    mon_en=mon_en, test=test, root=ROOT)
-                    + ".control\nset num_threads=1\n" + PROBE + control.strip() + "\n.endc\n.end\n")
+                    + ".control\nset num_threads=1\nset probe_node = xdut.csa_out\n"
+                    + f".include {ROOT}/benches/op_probe.control\n" + control.strip() + "\n.endc\n.end\n")
     log = folder / f"{name}.log"
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", str(deck)], stdout=output, stderr=subprocess.STDOUT,
