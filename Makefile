@@ -9,7 +9,9 @@ export SPICE_USERINIT_DIR := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists unit test signoff channel seeds clean
+.SECONDARY:
+
+.PHONY: all netlists layout unit test signoff channel seeds crossings trim-mismatch clean
 
 all: netlists
 
@@ -22,9 +24,30 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	  -o $(abspath $(@D)) -N $(notdir $@) $< > $(@D)/$*.log 2>&1 || { cat $(@D)/$*.log; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; exit 1; }
 
+# Draw a core leaf from its Magic script; the script writes CELL.gds in build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := csa reset
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
+	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -20 $(@D)/$*.log; exit 1; }
+	"$$PYTHON_EXE" layout/fix_layers.py $@
+
+# Extract a drawn leaf (capacitance only) as the sign-off simulates it
+build/magic/%.spice: build/layout/%.gds build/netlist/%.spice signoff/core.toml
+	signoff extract signoff/core.toml $* --to $(@D) --out build/signoff/extract_$*
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
+
+# Merge the extraction's parallel fingers, which the benches simulate
+build/merged/%.spice: build/magic/%.spice rowcharge/merge.py
+	$(PYTHON) -m rowcharge.merge $< $@
+
 # Solve the channel at every corner of the specification and keep its node voltages as
 # every bench's starting values (rowcharge/nodeset.py says why and how)
-build/nodeset/channel.spice: $(NETLISTS) benches/hold.spice benches/board.spice benches/detector.spice spice/rowcharge.spice rowcharge/nodeset.py $(wildcard benches/seeds/*.spice) signoff/rowcharge.limits.toml
+build/nodeset/channel.spice: $(NETLISTS) $(LAYOUTS:%=build/merged/%.spice) benches/hold.spice benches/board.spice benches/detector.spice spice/rowcharge.spice rowcharge/nodeset.py $(wildcard benches/seeds/*.spice) signoff/rowcharge.limits.toml
 	@mkdir -p build/nodeset
 	$(PYTHON) -m rowcharge.nodeset solve build/nodeset $@
 
@@ -49,6 +72,11 @@ test: unit signoff
 # The channel at tt with its figures
 channel: netlists build/nodeset/channel.spice
 	signoff sim signoff/rowcharge.toml channel --corner tt
+
+# Each block's shortest bench at the crossings of process, supply, temperature and
+# passives outside the sign-off corners (a record, not part of make test)
+crossings: netlists build/nodeset/channel.spice
+	$(PYTHON) benches/crossings.py build/crossings
 
 # Run one block deck at tt from the project root
 block-%: netlists

@@ -9,6 +9,7 @@ MON is read with MON_EN high and a 10 pF pad load. The detector carries 1 nA DC 
 its shot noise off, and one decay is taken a code.
 """
 
+import argparse
 import subprocess
 import sys
 from pathlib import Path
@@ -41,7 +42,15 @@ def simulate(code):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--code", type=int, help="measure this code alone, untrimmed, instead of searching")
+    options = parser.parse_args()
     try:
+        if options.code is not None:
+            if not 0 <= options.code < 32:
+                raise TrimError(f"code {options.code} is outside 0 to 31")
+            print(f"tau_untrimmed_us = {simulate(options.code) * 1e6:.4f}")
+            return 0
         result = search(simulate)
         untrimmed = result.measured.get(NOMINAL_CODE) or simulate(NOMINAL_CODE)
     except (SimulationError, TrimError, WaveformError, subprocess.TimeoutExpired) as error:

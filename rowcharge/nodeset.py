@@ -35,9 +35,24 @@ from rowcharge.simulate import BALANCE_LIMIT_MV, FALLBACK_NOTE
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "rowcharge.limits.toml"
+CONFIG = ROOT / "signoff" / "rowcharge.toml"
 CELLS = ["bias", "csa", "reset", "dac", "monitor", "shaper", "discriminator"]
 
 PREFIX = "xdut."
+REFERENCES = ["xdut.xchannel.vref", "xdut.xchannel.vref_sh"]
+
+# What the core bench (benches/core_loop.spice) keeps of the opened channel: these leaves
+# and nets, fed there from bench sources
+CORE_LEAVES = ("xcsa", "xreset", "xmonitor", "xshaper")
+CORE_NETS = ("pz_out", "vref", "vref_sh", "ik", "ib_csa", "ib_sh", "ib_mon")
+
+
+def in_core(alias):
+    """Whether the core bench has this node of the opened channel."""
+    parts = alias.split(".")
+    if parts[:2] != ["xdut", "xchannel"]:
+        return True
+    return len(parts) == 3 and parts[2] in CORE_NETS or len(parts) > 3 and parts[2] in CORE_LEAVES
 S_NODE = "xdut.xchannel.xreset.s"
 
 # The channel's own nets become bench nets when a loop bench opens the channel (AMP_OUT
@@ -65,6 +80,44 @@ CAP = {"wcs": "cap_wcs", "bcs": "cap_bcs", None: "cap_typ", "typ": "cap_typ"}
 
 class NodesetError(RuntimeError):
     """A solve that failed, or a listing that holds no channel."""
+
+
+def cell_netlists(config=CONFIG):
+    """{cell: netlist} that the benches simulate: the extracted netlist that the
+    configuration names for a drawn leaf, else the schematic netlist."""
+    data = tomllib.loads(Path(config).read_text())
+    drawn = {entry["name"]: entry.get("extracted") for entry in data.get("cell", []) if entry.get("layout")}
+    if not all(drawn.values()):
+        raise NodesetError(f"a drawn cell of {config} names no extracted netlist")
+    return {cell: ROOT / drawn[cell] if cell in drawn else ROOT / "build" / "netlist" / f"{cell}.spice"
+            for cell in CELLS}
+
+
+def netlist_nets(text):
+    """The lower-case names that a netlist's element lines use, a superset of its nets."""
+    nets = set()
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0][0].lower() in "xmcrdq" and not fields[0].startswith("*"):
+            nets.update(field.lower() for field in fields[1:] if "=" not in field)
+    return nets
+
+
+def known_nodes(values, nets):
+    """The entries of {node: volts} that a deck built from these cells has.
+
+    nets: {cell: names of its netlist}. A node inside a leaf (xdut.xchannel.xCELL.NODE)
+    is kept when that leaf's netlist names it, because a drawn leaf's inner nets differ
+    from the schematic's and ngspice stops on a .nodeset of a node that a deck lacks."""
+    kept = {}
+    for name, value in values.items():
+        parts = name.split(".")
+        if len(parts) > 3 and parts[:2] == ["xdut", "xchannel"]:
+            cell = parts[2][1:]
+            if cell in nets and (len(parts) != 4 or parts[3] not in nets[cell]):
+                continue
+        kept[name] = value
+    return kept
 
 
 def node_values(listing):
@@ -153,7 +206,7 @@ def nodeset_card(listing):
     return "* Starting values of the channel's operating point, written by rowcharge.nodeset\n" + card
 
 
-def corner_card(solutions, corners, opened=False):
+def corner_card(solutions, corners, opened=False, core=False):
     """A .nodeset card whose values are those of the corner nearest in supply and temperature.
 
     solutions: {corner: {node: volts}}; corners: {corner: (vdd, temp)}. The deck sets
@@ -168,6 +221,8 @@ def corner_card(solutions, corners, opened=False):
     for name in names:
         keys = {alias: node for alias, node in channel_nodes(solutions[name], opened)}
         common = keys if common is None else {alias: node for alias, node in common.items() if alias in keys}
+    if core:
+        common = {alias: node for alias, node in common.items() if in_core(alias)}
     if S_NODE not in common:
         raise NodesetError("the servo node S is missing from a solution")
     lines = ["* Starting values of the channel's operating point at the corners of the specification,",
@@ -192,6 +247,10 @@ def corner_card(solutions, corners, opened=False):
         for index in range(len(names) - 2, -1, -1):
             pick = f"(nodeset_corner=={index} ? {solutions[names[index]][node]:.6g} : {pick})"
         lines.append(f".param nodeset_v{number[node]}={{{pick}}}")
+    # The references by name, for benches that feed the core from sources of their own
+    for node in REFERENCES:
+        if node in number:
+            lines.append(f".param nodeset_{node.rsplit('.', 1)[-1]}={{nodeset_v{number[node]}}}")
     # The tie of S: the corner's S plus an offset that the decks move when Newton misses,
     # or a level of the deck's own (nodeset_s_level above zero)
     lines.append(".param nodeset_s_offset=0 nodeset_s_level=0")
@@ -249,7 +308,12 @@ def solve_step(folder, corner, spec, start, first):
     analysis = "op" if first == last else f"dc temp {first} {last} {step_c}"
     start_file = folder / f"{corner}_start.spice"
     s_level = start[S_NODE]
-    start_file.write_text(plain_card(start))
+    netlists = cell_netlists()
+    missing = [str(path) for path in netlists.values() if not path.is_file()]
+    if missing:
+        raise NodesetError(f"netlist missing: {', '.join(missing)}")
+    nets = {cell: netlist_nets(path.read_text()) for cell, path in netlists.items()}
+    start_file.write_text(plain_card(known_nodes(start, nets)))
     start_line = f".include {start_file}"
     name = f"{corner}_from_{first:g}"
     raw = folder / f"{name}.raw"
@@ -257,7 +321,7 @@ def solve_step(folder, corner, spec, start, first):
     deck.write_text(DECK.format(
         step=corner, corner=corner, models=models, process=spec.get("process", "tt"),
         res=RES[spec.get("res")], cap=CAP[spec.get("cap")], vdd=spec["vdd"], s_level=f"{s_level:.6g}", analysis=analysis,
-        cells="\n".join(f".include {ROOT}/build/netlist/{cell}.spice" for cell in CELLS),
+        cells="\n".join(f".include {path}" for path in netlists.values()),
         root=ROOT, start=start_line, first=first, raw=raw))
     log = folder / f"{name}.log"
     if raw.exists():
@@ -326,6 +390,7 @@ def solve(folder, output):
     Path(output).write_text(corner_card(ordered, places))
     opened = Path(output).with_name(Path(output).stem + "_open.spice")
     opened.write_text(corner_card(ordered, places, opened=True))
+    Path(output).with_name("core_open.spice").write_text(corner_card(ordered, places, opened=True, core=True))
     print(f"nodeset: {len(ordered)} corners written to {output}")
 
 

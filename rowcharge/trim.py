@@ -12,6 +12,17 @@ class TrimError(ValueError):
     """A decay that cannot be fitted, or a search that cannot run."""
 
 
+class OutOfRange(TrimError):
+    """A channel whose target lies beyond one end of the DAC, to be binned.
+
+    result holds the end code, its time constant and every code measured.
+    """
+
+    def __init__(self, message, result):
+        super().__init__(message)
+        self.result = result
+
+
 @dataclass(frozen=True)
 class DecayWindow:
     """Where a decay on MON is read.
@@ -94,11 +105,12 @@ class TrimResult:
 
 
 def search(measure, target=10e-6, bits=5):
-    """Search the trim code MSB first, then take the better of the last two codes.
+    """Search the trim code MSB first, then take the final code or the next one, whichever is nearer.
 
     measure(code) returns the time constant at that code. A higher code gives more
     reset current and so a shorter time constant; a bit is kept when the time
-    constant with it is still longer than the target.
+    constant with it is still longer than the target. Raises OutOfRange when even
+    the last code is longer than the target or code 0 is already shorter.
     """
     if not target > 0:
         raise TrimError("target must be positive")
@@ -118,6 +130,14 @@ def search(measure, target=10e-6, bits=5):
         if tau_at(trial) > target:
             code = trial
 
-    candidates = [code] + ([code + 1] if code + 1 < (1 << bits) else [])
+    last = (1 << bits) - 1
+    candidates = [code] + ([code + 1] if code < last else [])
     best = min(candidates, key=lambda each: abs(tau_at(each) - target))
-    return TrimResult(best, measured[best], measured)
+    result = TrimResult(best, measured[best], measured)
+
+    # Bin a part whose target the DAC cannot reach
+    if best == last and measured[last] > target:
+        raise OutOfRange(f"code {last} still gives {measured[last] * 1e6:.3f} us, longer than the target", result)
+    if best == 0 and measured[0] < target:
+        raise OutOfRange(f"code 0 already gives {measured[0] * 1e6:.3f} us, shorter than the target", result)
+    return result

@@ -15,8 +15,8 @@ xchannel VDD VSS IN TEST IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTH HIT MON_EN MON
 xbias IREF VREF VREF_SH IB_CSA IB_SH IB_DISC IB_DAC IB_MON VDD VSS bias
 
 * Front end
-xcsa IN TEST AMP_OUT CSA_OUT IB_CSA VDD VSS csa
-xreset IN CSA_OUT VREF PZ_OUT IK VDD VSS reset
+xcsa IN AMP_OUT IB_CSA VDD VSS csa
+xreset IN TEST CSA_OUT VREF PZ_OUT IK VDD VSS reset
 xdac TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IB_DAC IK VDD VSS dac
 xmonitor CSA_OUT MON MON_EN IB_MON VDD VSS monitor
 
@@ -24,8 +24,8 @@ xmonitor CSA_OUT MON MON_EN IB_MON VDD VSS monitor
 xshaper PZ_OUT S1A S1 S2A SHAPER_OUT VREF_SH IB_SH VDD VSS shaper
 xdiscriminator SHAPER_OUT VTH HIT IB_DISC VDD VSS discriminator
 
-* Estimated wire loads to ground
-cwire_in IN VSS 15f
+* Estimated wire loads of the routes to blocks not drawn yet. IN lies inside the drawn
+* core and has none; CSA_OUT keeps its load for the route to the monitor.
 cwire_csa_out CSA_OUT VSS 40f
 cwire_pz_out PZ_OUT VSS 20f
 cwire_s1 S1 VSS 20f
@@ -36,6 +36,4 @@ cwire_ik IK VSS 20f
 cwire_vref VREF VSS 30f
 cwire_vref_sh VREF_SH VSS 30f
 
-* Coupling of the long CSA_OUT run to IN, kept small by the shield
-cwire_in_csa IN CSA_OUT 0.5f
 .ends

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from rowcharge.trim import DecayWindow, TrimError, decay_tau, fit_tau, search
+from rowcharge.trim import DecayWindow, OutOfRange, TrimError, decay_tau, fit_tau, search
 from rowcharge.waveform import WaveformError
 
 STEP_PERIOD = 100e-6
@@ -152,3 +152,18 @@ def test_search_refuses_bad_measure():
         search(lambda code: float("nan"))
     with pytest.raises(TrimError):
         search(lambda code: -1.0)
+
+
+@pytest.mark.parametrize("best, end", [(33.5, 31), (-1.5, 0)])
+def test_search_reports_part_beyond_range(best, end):
+    print(f"searching a part whose best code would be {best}")
+    with pytest.raises(OutOfRange) as caught:
+        search(model_tau(best))
+    assert caught.value.result.code == end
+    assert end in caught.value.result.measured
+
+
+def test_search_keeps_end_code_inside_range():
+    # tau(31) is 9.9 us: inside the range, so code 31 is a good trim
+    result = search(model_tau(30.6))
+    assert result.code == 31

@@ -5,9 +5,7 @@ V {}
 S {}
 E {}
 C {ipin.sym} -400 0 0 0 {name=p0 lab=IN}
-C {ipin.sym} -400 40 0 0 {name=p1 lab=TEST}
 C {opin.sym} -400 80 0 0 {name=p2 lab=OUT}
-C {iopin.sym} -400 120 0 0 {name=p3 lab=FB}
 C {iopin.sym} -400 160 0 0 {name=p4 lab=IB_CSA}
 C {iopin.sym} -400 200 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 240 0 0 {name=p6 lab=VSS}
@@ -127,15 +125,3 @@ C {sg13g2_pr/cap_cmim.sym} 840 900 0 0 {name=C1 model=cap_cmim w=22u l=22u m=1 s
 C {lab_pin.sym} 840 870 0 0 {name=p172 sig_type=std_logic lab=HIGHZ}
 C {lab_pin.sym} 840 930 0 0 {name=p173 sig_type=std_logic lab=VSS}
 T {0.73 pF, rise 48 ns at 3 pF} 780 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1260 900 0 0 {name=C2 model=cap_cmim w=5.77e-6 l=5.77e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1260 870 0 0 {name=p174 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1260 930 0 0 {name=p175 sig_type=std_logic lab=FB}
-T {Cf half, 50 fF unit} 1200 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1680 900 0 0 {name=C3 model=cap_cmim w=5.77e-6 l=5.77e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1680 870 0 0 {name=p176 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 1680 930 0 0 {name=p177 sig_type=std_logic lab=FB}
-T {Cf half, 50 fF unit} 1620 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 900 0 0 {name=C4 model=cap_cmim w=5.77e-6 l=5.77e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 870 0 0 {name=p178 sig_type=std_logic lab=TEST}
-C {lab_pin.sym} 2100 930 0 0 {name=p179 sig_type=std_logic lab=IN}
-T {Cinj, 50 fF unit} 2040 950 0 0 0.2 0.2 {}

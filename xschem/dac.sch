@@ -13,46 +13,46 @@ C {iopin.sym} -600 -200 0 0 {name=p6 lab=IB_DAC}
 C {iopin.sym} -600 -160 0 0 {name=p7 lab=IK}
 C {iopin.sym} -600 -120 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -600 -80 0 0 {name=p9 lab=VSS}
-T {Input diode for IB_DAC, one finger per 1/64 of IB_DAC} -40 -530 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MI l=4u w=64u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {Input diode for IB_DAC, one finger per 1/44 of IB_DAC} -40 -530 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MI l=8u w=44u ng=44 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 0 {name=l10 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -400 0 0 {name=l11 sig_type=std_logic lab=IB_DAC}
 C {lab_pin.sym} 20 -370 0 0 {name=l12 sig_type=std_logic lab=IB_DAC}
 C {lab_pin.sym} 20 -400 0 0 {name=l13 sig_type=std_logic lab=VDD}
-T {64 fingers, 15.6 nA each} -40 -350 0 0 0.2 0.2 {}
-T {Fixed base of 32 units and five switched bits} -40 -130 0 0 0.3 0.3 {}
+T {44 fingers, 23 nA each; L 8u halves the unit's mismatch so the MSB step holds at 4.5 sigma} -40 -350 0 0 0.2 0.2 {}
+T {Fixed base of 18 units and five switched bits, range 18 to 49 units (2.72 to 1), first step 5.6 %} -40 -130 0 0 0.3 0.3 {}
 T {Switch each bit with an NMOS in series, because SUM sits near 0.6 V and TRIM is 0 or VDD.} -40 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MBASE l=4u w=32u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MBASE l=8u w=18u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l14 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l15 sig_type=std_logic lab=IB_DAC}
 C {lab_pin.sym} 20 30 0 0 {name=l16 sig_type=std_logic lab=SUM}
 C {lab_pin.sym} 20 0 0 0 {name=l17 sig_type=std_logic lab=VDD}
-T {32 units, always on} -40 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MW0 l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {18 units, always on} -40 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=MW0 l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l18 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 0 0 0 {name=l19 sig_type=std_logic lab=IB_DAC}
 C {lab_pin.sym} 220 30 0 0 {name=l20 sig_type=std_logic lab=bit0}
 C {lab_pin.sym} 220 0 0 0 {name=l21 sig_type=std_logic lab=VDD}
 T {1 unit} 160 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MW1 l=4u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 0 {name=MW1 l=8u w=2u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l22 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 380 0 0 0 {name=l23 sig_type=std_logic lab=IB_DAC}
 C {lab_pin.sym} 420 30 0 0 {name=l24 sig_type=std_logic lab=bit1}
 C {lab_pin.sym} 420 0 0 0 {name=l25 sig_type=std_logic lab=VDD}
 T {2 units} 360 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MW2 l=4u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MW2 l=8u w=4u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l26 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 0 0 0 {name=l27 sig_type=std_logic lab=IB_DAC}
 C {lab_pin.sym} 620 30 0 0 {name=l28 sig_type=std_logic lab=bit2}
 C {lab_pin.sym} 620 0 0 0 {name=l29 sig_type=std_logic lab=VDD}
 T {4 units} 560 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MW3 l=4u w=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 0 0 0 {name=MW3 l=8u w=8u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l30 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 780 0 0 0 {name=l31 sig_type=std_logic lab=IB_DAC}
 C {lab_pin.sym} 820 30 0 0 {name=l32 sig_type=std_logic lab=bit3}
 C {lab_pin.sym} 820 0 0 0 {name=l33 sig_type=std_logic lab=VDD}
 T {8 units} 760 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MW4 l=4u w=16u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 0 0 0 {name=MW4 l=8u w=16u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 0 {name=l34 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 980 0 0 0 {name=l35 sig_type=std_logic lab=IB_DAC}
 C {lab_pin.sym} 1020 30 0 0 {name=l36 sig_type=std_logic lab=bit4}

@@ -25,23 +25,27 @@ set num_threads=1
 * operating point
 op
 let own_ua = (-i(vdd) - 5u)*1e6
-let total_ua = own_ua + 5
-echo "bias: own current from VDD $&own_ua uA, with IREF $&total_ua uA"
-echo "bias: VREF, VREF_SH and IREF pin (V)"
-print v(vref) v(vref_sh) v(iref)
 let ib_csa_ua = i(vcsa)*1e6
 let ib_sh_ua = -i(vsh)*1e6
 let ib_disc_ua = -i(vdisc)*1e6
 let ib_dac_ua = -i(vdac)*1e6
 let ib_mon_ua = -i(vmon)*1e6
-echo "bias: IB_CSA $&ib_csa_ua IB_SH $&ib_sh_ua IB_DISC $&ib_disc_ua IB_DAC $&ib_dac_ua IB_MON $&ib_mon_ua uA"
+echo "own_ua = $&own_ua"
+echo "vref_v = $&v(vref)"
+echo "vref_sh_v = $&v(vref_sh)"
+echo "iref_pin_v = $&v(iref)"
+echo "ib_csa_ua = $&ib_csa_ua"
+echo "ib_sh_ua = $&ib_sh_ua"
+echo "ib_disc_ua = $&ib_disc_ua"
+echo "ib_dac_ua = $&ib_dac_ua"
+echo "ib_mon_ua = $&ib_mon_ua"
 
 * outputs against port voltage
 dc vsh 0.5 3.3 0.05
 meas dc ish_1v find i(vsh) at=1.0
 meas dc ish_25v find i(vsh) at=2.5
-let ratio = ish_1v/ish_25v
-echo "bias: IB_SH at 1.0 V over IB_SH at 2.5 V = $&ratio"
+let ib_sh_compliance = ish_1v/ish_25v
+echo "ib_sh_compliance = $&ib_sh_compliance"
 
 * reference filter corner
 alter @iref[acmag] = 1
@@ -52,6 +56,7 @@ meas ac f_vref when vref_tf=-3
 meas ac f_vref_sh when vref_sh_tf=-3
 let rc_vref_us = 1e6/(2*pi*f_vref)
 let rc_vref_sh_us = 1e6/(2*pi*f_vref_sh)
-echo "bias: filter RC (us) VREF=$&rc_vref_us VREF_SH=$&rc_vref_sh_us"
+echo "rc_vref_us = $&rc_vref_us"
+echo "rc_vref_sh_us = $&rc_vref_sh_us"
 .endc
 .end

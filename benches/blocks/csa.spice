@@ -4,6 +4,7 @@ CSA loop gain, charge response and operating point
 .lib cornerCAP.lib cap_typ
 .include ../../build/netlist/csa.spice
 .param vdd=3.3 cdet=3p idark=1n tctl=1n
+.csparam vdd_level={vdd}
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -25,7 +26,12 @@ cctl ctl 0 {tctl/1k}
 gk 0 in ctl vref 10n
 ik 0 in dc {idark}
 
-x1 in test out fb ib_csa vdd 0 csa
+x1 in out ib_csa vdd 0 csa
+
+* feedback and test capacitors, which sit in the reset leaf on the channel
+xcf1 in fb cap_cmim w=5.77e-6 l=5.77e-6
+xcf2 in fb cap_cmim w=5.77e-6 l=5.77e-6
+xcinj in test cap_cmim w=5.77e-6 l=5.77e-6
 
 * loop break for Tian's method
 vi fb out dc 0 ac 0
@@ -37,7 +43,8 @@ cd fb 0 1p
 cmon fb 0 30f
 cwire fb 0 50f
 
-.nodeset v(in)=2.7 v(out)=1.0
+* IN starts near VDD less the input device's VSG, at every supply
+.nodeset v(in)={vdd-0.6} v(out)=1.0
 
 .control
 set num_threads=1
@@ -52,11 +59,15 @@ print @n.x1.xm1.nsg13_hv_pmos[ids] @n.x1.xm1.nsg13_hv_pmos[gm] @n.x1.xm1.nsg13_h
 print @n.x1.xm3.nsg13_hv_nmos[ids] @n.x1.xm4.nsg13_hv_pmos[ids] @n.x1.xm5.nsg13_hv_nmos[ids]
 print @n.x1.xm5.nsg13_hv_nmos[gm] @n.x1.xm5.nsg13_hv_nmos[gmb]
 let power_uw = isupply*vdd*1e6
+let out_offset_mv = (v(out) - v(vref))*1000
 print power_uw
+echo "in_v = $&v(in)"
+echo "out_offset_mv = $&out_offset_mv"
 
 * loop gain at Cdet 0, 5p and 10p
-foreach c 1e-18 5e-12 10e-12
-  alter cdet c = $c
+foreach c 0 5 10
+  let cdet_now = $c*1e-12 + 1e-18
+  alter cdet c = $&cdet_now
   alter @vi[acmag] = 1
   alter @ii[acmag] = 0
   ac dec 40 10 1g
@@ -74,7 +85,9 @@ foreach c 1e-18 5e-12 10e-12
   meas ac phc find loopph at=fc
   let pm_deg = 180 + phc
   let dc_loop = loopdb[0]
-  echo "cdet=$c crossover_hz=$&fc pm_deg=$&pm_deg loop_dc_db=$&dc_loop"
+  echo "crossover_hz_cdet$c = $&fc"
+  echo "pm_deg_cdet$c = $&pm_deg"
+  echo "loop_dc_db_cdet$c = $&dc_loop"
   destroy all
 end
 
@@ -86,6 +99,7 @@ ac dec 40 1e5 1g
 let follower_db = db(v(out)/v(x1.highz))
 let follower_ref = follower_db[0] - 3
 meas ac follower_pole when follower_db=follower_ref
+echo "follower_pole_hz = $&follower_pole"
 alter @ifoll[acmag] = 0
 
 * output swing at 3.0 V, open-loop gain at 10 kHz for several baselines
@@ -99,15 +113,21 @@ foreach level 0.9 1.0 1.5 1.8 1.9 2.0
   ac lin 1 10k 10k
   let gain_ol_db = db(v(out)/v(in))
   print gain_ol_db
+  echo "open_loop_db_at_$level = $&gain_ol_db"
 end
 alter @vi[acmag] = 0
-alter vdd dc = {vdd}
+alter vdd dc = $&vdd_level
 alter vref dc = 1.0
 
 * charge response at 3 pF with the reset frozen, so the step height is exact
 alter cdet c = 3p
 alter cctl c = 1
 tran 1n 150u 0 2n
+set charge_plot = $curplot
+setplot const
+let charge_steps = vector(3)
+let k = 0
+setplot $charge_plot
 foreach start 1u 51u 101u
   let t0 = $start
   let tb = t0 - 0.5u
@@ -121,8 +141,13 @@ foreach start 1u 51u 101u
   meas tran t90 when v(out)=hi rise=1 from=$&t0
   let rise_ns = (t90 - t10)*1e9
   let step_mv = step*1e3
-  echo "event at $start: step_mv=$&step_mv rise_ns=$&rise_ns"
+  echo "step_mv_$start = $&step_mv"
+  echo "rise_ns_$start = $&rise_ns"
+  let charge_steps[k] = step_mv
+  let k = k + 1
 end
+let charge_error_pct = 100*(charge_steps[1]/(15*charge_steps[0]) - 1)
+echo "charge_error_pct = $&charge_error_pct"
 echo "charge: 1 fC at 1u and 15 fC at 51u from the detector (100 ns), 1.018 fC at 101u through Cinj (1 ns edge)"
 
 * decay with the reset stand-in active
@@ -133,6 +158,6 @@ meas tran peak max v(out) from=51u to=53u
 let decay_level = base + (peak - base)/exp(1)
 meas tran t_decay when v(out)=decay_level fall=1 from=52u
 let tau_us = (t_decay - 51.1u)*1e6
-echo "reset stand-in: decay_tau_us=$&tau_us"
+echo "decay_tau_us = $&tau_us"
 .endc
 .end

@@ -4,6 +4,7 @@ trim DAC bench
 .lib cornerCAP.lib cap_typ
 .include ../../build/netlist/dac.spice
 .param vdd=3.3
+.csparam vdd_level={vdd}
 
 * supply, bias sink and trim pins
 vdd vdd 0 {vdd}
@@ -28,7 +29,7 @@ while code < 32
   let rest = code
   let bit = 0
   while bit < 5
-    let level = (rest - 2 * floor(rest / 2)) * 3.3
+    let level = (rest - 2 * floor(rest / 2)) * vdd_level
     let rest = floor(rest / 2)
     if bit = 0
       alter vt0 dc = $&level
@@ -53,15 +54,19 @@ while code < 32
   let code = code + 1
 end
 
-* report output, ratio to code 12 and largest step
+* report output, ratio to code 12, largest and smallest step
 let ratio = iout / iout[12]
 let steps = vector(31)
 let largest = 0
+let smallest = 1
 let k = 0
 while k < 31
   let steps[k] = iout[k + 1] / iout[k] - 1
   if steps[k] > largest
     let largest = steps[k]
+  end
+  if steps[k] < smallest
+    let smallest = steps[k]
   end
   let k = k + 1
 end
@@ -71,11 +76,17 @@ let out31 = 1e9 * iout[31]
 let tau0 = iout[12] / iout[0]
 let tau31 = iout[12] / iout[31]
 let steppct = 100 * largest
+let smallpct = 100 * smallest
 let sup0 = 1e6 * isup[0]
 let sup31 = 1e6 * isup[31]
-echo dac: output in nA at code 0 12 31 $&out0 $&out12 $&out31
-echo dac: tau_f relative to code 12 at code 0 and 31 $&tau0 $&tau31
-echo dac: largest step in percent $&steppct
-echo dac: supply current in uA at code 0 and 31 $&sup0 $&sup31
+echo "ik_na_code0 = $&out0"
+echo "ik_na_code12 = $&out12"
+echo "ik_na_code31 = $&out31"
+echo "tau_ratio_code0 = $&tau0"
+echo "tau_ratio_code31 = $&tau31"
+echo "largest_step_pct = $&steppct"
+echo "smallest_step_pct = $&smallpct"
+echo "supply_ua_code0 = $&sup0"
+echo "supply_ua_code31 = $&sup31"
 .endc
 .end

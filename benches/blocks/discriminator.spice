@@ -4,6 +4,7 @@ discriminator block bench
 .lib cornerCAP.lib cap_typ
 .include ../../build/netlist/discriminator.spice
 .param vdd=3.3 vth=1.43
+.csparam vdd_level={vdd}
 .options method=gear reltol=1e-4
 .temp 27
 
@@ -20,8 +21,7 @@ chit hit 0 50f
 
 .control
 set num_threads=1
-let vdd_now = 3.3
-let half = vdd_now/2
+let half = vdd_level/2
 foreach level 1.43 2.1
   echo "discriminator: VTH $level V"
   alter vvth dc = $level
@@ -41,7 +41,9 @@ foreach level 1.43 2.1
   let hyst_mv = (vup - vdown)*1000
   let center_mv = ((vup + vdown)/2 - $level)*1000
   let idle_ua = -idd*1e6
-  echo "hysteresis $&hyst_mv mV, centre $&center_mv mV from VTH, supply $&idle_ua uA idle"
+  echo "hysteresis_mv_$level = $&hyst_mv"
+  echo "centre_mv_$level = $&center_mv"
+  echo "idle_ua_$level = $&idle_ua"
 
   * steps to 10 mV beyond each trip point
   let below = vdown - 0.03
@@ -55,8 +57,9 @@ foreach level 1.43 2.1
   let rise_ns = (trise - 2.0005u)*1e9
   let fall_ns = (tfall - 4.0005u)*1e9
   let active_ua = -iactive*1e6
-  echo "delay at 10 mV overdrive: HIT rise $&rise_ns ns, fall $&fall_ns ns"
-  echo "supply $&active_ua uA with HIT high"
+  echo "rise_ns_$level = $&rise_ns"
+  echo "fall_ns_$level = $&fall_ns"
+  echo "active_ua_$level = $&active_ua"
 end
 .endc
 .end

@@ -46,7 +46,10 @@ meas ac bw when gain_db=gain_ref
 let cin = imag(-i(vcsa))/(2*pi*frequency)
 meas ac cin_1meg find cin at=1meg
 let gain_lin = 10^(gain_low/20)
-echo "monitor on: gain=$&gain_lin bandwidth_hz=$&bw input_capacitance_f=$&cin_1meg"
+let cin_ff = cin_1meg*1e15
+echo "gain = $&gain_lin"
+echo "bandwidth_hz = $&bw"
+echo "input_ff = $&cin_ff"
 alter vcsa acmag = 0
 
 * on: 10 mV step with a 10 us decay
@@ -56,7 +59,8 @@ meas tran at10 find v(mon) at=10u
 meas tran at25 find v(mon) at=25u
 let step_ratio = (at10 - base)/(0.01*exp(-5u/10u))
 let tau_us = 15/ln((at10 - base)/(at25 - base))
-echo "monitor on: step gain at 10 us=$&step_ratio decay_tau_us=$&tau_us"
+echo "step_gain = $&step_ratio"
+echo "decay_tau_us = $&tau_us"
 
 * off
 alter ven dc = 0
@@ -70,10 +74,12 @@ print isupply_off v(ib_mon)
 alter rpad r = 1k
 op
 let leak = (v(pad) - v(mon))/1k
-echo "monitor off: MON leakage at 0.5 V=$&leak A"
+let leak_pa = leak*1e12
+echo "leak_pa_at_0.5 = $&leak_pa"
 alter vpad dc = 2.5
 op
 let leak = (v(pad) - v(mon))/1k
-echo "monitor off: MON leakage at 2.5 V=$&leak A"
+let leak_pa = leak*1e12
+echo "leak_pa_at_2.5 = $&leak_pa"
 .endc
 .end

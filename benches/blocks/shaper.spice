@@ -58,6 +58,10 @@ if abs(s1_op - 1.4) > 0.05 or abs(base_op - 1.4) > 0.05
   echo "shaper: operating point FAILED"
 end
 print s1_op base_op
+let s1_offset_mv = (s1_op - v(vref_sh))*1000
+let out_offset_mv = (base_op - v(vref_sh))*1000
+echo "s1_offset_mv = $&s1_offset_mv"
+echo "out_offset_mv = $&out_offset_mv"
 
 echo "shaper: loop gain by Tian's method"
 alter @idet1[acmag] = 0
@@ -98,8 +102,12 @@ let pm1 = 180 + ph1
 let pm2 = 180 + ph2
 let f1_mhz = f1/1e6
 let f2_mhz = f2/1e6
-echo "stage 1 loop: dc $&t1dc dB, crossover $&f1_mhz MHz, pm $&pm1 deg, peak above 2 fc $&t1hf dB"
-echo "stage 2 loop: dc $&t2dc dB, crossover $&f2_mhz MHz, pm $&pm2 deg, peak above 2 fc $&t2hf dB"
+echo "stage1_crossover_mhz = $&f1_mhz"
+echo "stage1_pm_deg = $&pm1"
+echo "stage1_peak_above_2fc_db = $&t1hf"
+echo "stage2_crossover_mhz = $&f2_mhz"
+echo "stage2_pm_deg = $&pm2"
+echo "stage2_peak_above_2fc_db = $&t2hf"
 
 echo "shaper: noise (.noise estimate, 1 kHz to 100 MHz)"
 noise v(shaper_out) idet1 dec 20 1k 100Meg
@@ -172,8 +180,13 @@ let enc_e = $noise_out/(gain*1e3*1.602e-4)
 let base_mv = base1*1000
 let s1min_mv = s1min*1000
 let undershoot_mv = (base5 - tail5)*1000
-echo "gain $&gain mV/fC, linearity $&linearity_pct %, baseline $&base_mv mV, stage 1 low $&s1min_mv mV at 15 fC"
-echo "undershoot after 15 fC $&undershoot_mv mV"
-echo "supply $&idd_ua uA, shaper noise $&enc_e e rms over the peak per electron"
+let peaking_ns = tpeak[0]
+echo "gain_mv_per_fc = $&gain"
+echo "linearity_pct = $&linearity_pct"
+echo "peaking_ns = $&peaking_ns"
+echo "stage1_low_mv = $&s1min_mv"
+echo "undershoot_mv = $&undershoot_mv"
+echo "supply_ua = $&idd_ua"
+echo "shaper_noise_e = $&enc_e"
 .endc
 .end
