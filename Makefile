@@ -25,6 +25,7 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; exit 1; }
 
 # Draw a core leaf from its Magic script; the script writes CELL.gds in build/layout
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := csa reset
 
@@ -34,7 +35,7 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1 || { cat $*.log; exit 1; }
 	@test -s $@ || { echo "layout/$*.tcl wrote no $@"; tail -20 $(@D)/$*.log; exit 1; }
-	"$$PYTHON_EXE" layout/fix_layers.py $@
+	$(KLAYOUT_PYTHON) layout/fix_layers.py $@
 
 # Extract a drawn leaf (capacitance only) as the sign-off simulates it
 build/magic/%.spice: build/layout/%.gds build/netlist/%.spice signoff/core.toml
@@ -82,6 +83,27 @@ crossings: netlists build/nodeset/channel.spice
 block-%: netlists
 	@mkdir -p build/blocks
 	cd build/blocks && ngspice -b ../../benches/blocks/$*.spice 2>&1 | tee $*.log
+
+# The trim search on ten mismatch samples at each extreme corner, with every sample's codes
+trim-mismatch: netlists build/nodeset/channel.spice
+	@status=0; \
+	for corner in ss_hot ff_cold; do \
+	  out=build/signoff/trim_$$corner; \
+	  signoff sim signoff/rowcharge.toml trim --corner $$corner --samples 10 --out $$out -j 2 || status=1; \
+	  runs=$$(ls -d $$out/spec/trim/*/ 2>/dev/null | sort -V); \
+	  [ -n "$$runs" ] || { echo "trim at $$corner left no runs in $$out"; status=1; }; \
+	  for run in $$runs; do \
+	    echo "== trim $$(basename $$run)"; \
+	    cat $$run/command.log || status=1; \
+	  done; \
+	done; \
+	exit $$status
+
+# The trim search replayed with live code changes in one transient at tt, beside the
+# fresh-op search; LIVE_TRIM_CONFIG can name a configuration that holds the bench
+live-trim: netlists build/nodeset/channel.spice
+	signoff sim $(or $(LIVE_TRIM_CONFIG),signoff/rowcharge.toml) live_trim --corner tt --out build/signoff/live_trim
+	cat build/signoff/live_trim/spec/live_trim/tt/command.log
 
 clean:
 	rm -rf build

@@ -5,7 +5,20 @@
 .param bit1={floor(code/2)-2*floor(code/4)} bit0={code-2*floor(code/2)}
 
 * Supply and reference
+* The supply-rejection bench feeds VDD through the package (supply_impedance = 1):
+* 2 nH into 1 nF of decoupling with 1 Ohm in series, and a step of vdd_step volts with a
+* 20 ns edge at t_supply_step. The other benches keep the ideal source, because the
+* channel's operating point at some codes and corners is lost to Newton with the package
+* in place.
+.param supply_impedance=0 vdd_step=0 t_supply_step=40u
+.if (supply_impedance == 1)
+vvdd supply 0 pwl(0 {vdd} {t_supply_step} {vdd} {t_supply_step+20n} {vdd+vdd_step})
+lsupply supply vdd 2n
+csupply vdd decoupling 1n
+rdecoupling decoupling 0 1
+.else
 vvdd vdd 0 {vdd}
+.endif
 iiref vdd iref 5u
 
 * Drive the pins through a tester's source impedance

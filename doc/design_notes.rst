@@ -75,6 +75,25 @@ Operating-point search too slow for CI, and wrong at the corners
    the tie at the corner's S, and converged with the tie moved by 20 mV or 50 mV
    either way, so each deck retries so while the reset pair is off balance.
 
+Copy of Ik/2 sized against the wrong unit
+   The mirror copy MK that carries most of Ik/2 into IN was first drawn as 3.6 um of
+   the 1 um units of MR1, whose four units carry Ik, so it gave 0.9 Ik instead of
+   0.9 Ik/2. At 0 nA dark current M4 was cut off, the pair settled 82 mV off balance
+   and the baseline moved by 38 mV. MK is now 1.8 um (two 0.9 um fingers).
+
+Trim range short at ff_cold after the mismatch fix
+   With the tail given its own eight-finger mirror and the IK mirrors four fingers, the
+   untrimmed sigma fell from 6.5 % (ten samples) to 5.2 % (30 samples), which was less
+   than the 4.5 % expected from the kit's Pelgrom coefficients. With a base of 21 units a
+   4.5 sigma part at ff_cold (7.97 us at code 12) still read 9.6 us at code 0. The base
+   is 18 units, which leaves 4.8 sigma at ff_cold and 6 sigma at ss_hot, with a first
+   step of 5.6 %.
+
+DAC MSB step at 4.5 sigma
+   With 1 um by 4 um units in moderate inversion the step from code 15 to 16 had an
+   estimated sigma of 0.25 units, so it could go negative at 4.5 sigma. Units of 1 um
+   by 8 um give 0.133 units over 30 samples (mean 0.99), 0.39 units of margin.
+
 Shaper
 ------
 
@@ -108,6 +127,47 @@ Bias and references
 Reference filter too short at ff
    With 6 pF the VREF and VREF_SH filters gave 10.3 us at ff and bcs; 6.9 pF gives
    12 us.
+
+Drawn core
+----------
+
+Extracted netlist ten times slower
+   Magic extracts every finger as its own device, so the drawn CSA has 436 instances
+   against 16 in the schematic, and the csa_loop bench took 53 s instead of 2 s, which
+   would have put the sign-off run near two hours. The benches simulate the extraction
+   with its parallel fingers merged into one instance each (``rowcharge.merge``, source
+   and drain taken as interchangeable, mean junction areas, every capacitor kept). The
+   csa_loop figure is the same to 0.01 degree and the run takes 7 s.
+
+Schematic nets missing from the drawn leaves
+   The starting values named inner nets of the schematic (the mid node of the CSA's
+   split gate resistor, among others) that the drawn leaves do not have, and ngspice
+   stops on a .nodeset of a missing node. The nodeset solve now runs on the netlists
+   that the benches simulate, and a seed's values are kept only for nets that those
+   netlists name.
+
+Package impedance lost the operating point
+   A 0.5 Ohm supply resistance, added to every bench for the supply bench, kept Newton
+   from the ss_hot operating point, and with 2 nH and a damped 1 nF in its place the
+   trim bench still lost the op at ss_cold code 16 and at one tt sample's code 8 (each
+   failing op spent six minutes in gmin and source stepping). Only the supply bench
+   feeds VDD through the package now; the other benches keep the ideal source with
+   which every corner and code converged.
+
+Layout of the CSA leaf
+   Magic's rhigh with several segments or a snake extracts as no device, so R1 and R2
+   are eight straight 46 um segments joined in Metal2, and the GDS gets the EXTBlock
+   and nSD layers that Magic leaves out (``layout/fix_layers.py``). The generator's gate
+   Metal2 sat 0.105 um from full-length Metal2 strips (M2.b), so the strips of wide
+   devices are shortened. The tie of the input device's guard ring first touched the IN
+   strip and shorted IN to VDD, and M8's second finger was left floating until its
+   gates were joined.
+
+Layout of the reset leaf
+   With the pair at the centre of its row and shields 0.4 um away, IN carried 44.6 fF
+   to VSS. The pair moved to the row's start with a free track on each side of IN,
+   which cut it to 15.4 fF. PZ_OUT had 61 fF of coupling to IK from neighbouring tracks,
+   and 8.3 fF once it took the top track above VDD.
 
 Benches
 -------

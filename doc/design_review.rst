@@ -3,7 +3,8 @@ Design review
 
 The plan of the channel was reviewed before design by reviewers who saw only the
 requirements and the plan, and who worked concrete cases through it. A second reading
-of the plan added the cases S1 to S3. Each row gives the failing case, its severity,
+of the plan added the cases S1 to S3, and a review of the first landing, run at the
+corners on the schematic, added L1 to L8. Each row gives the failing case, its severity,
 the fix that the design carries, and the test or run that covers it. A row whose test
 is not built yet says so, and the item stands in ``signoff/pending``.
 
@@ -45,7 +46,7 @@ is not built yet says so, and the item stands in ``signoff/pending``.
      - Single-ended replica with tail N Ik, PZ_OUT on the VREF-gated drain only, the
        other drain on VDD, and a copy of N Ik/2 for DC balance, built from the pair's
        unit devices.
-     - Rows linearity and linearity_corners; the extracted core is not drawn yet.
+     - Rows linearity and linearity_corners, simulated on the extracted core.
    * - R5
      - At 0 nA the .noise resistor 2kT/(q Idark) divides by zero; at a fixed 27 C it
        overstates the noise by 14 % at 70 C.
@@ -127,3 +128,70 @@ is not built yet says so, and the item stands in ``signoff/pending``.
      - The product trim averages 100 decays a code on silicon.
      - ``tests/test_trim.py``: 25 decays at 1 nA miss 1.5 % over eight seeds (listed),
        and a search with 100 noisy decays at 2.8 nA lands inside 6 % over six seeds.
+   * - L1
+     - The untrimmed tau_f had a 6.5 % sigma from mismatch (ten samples), and with a DAC
+       base of 32 units code 0 could not lengthen an ff_cold part beyond -2.4 sigma to
+       9.4 us, nor code 31 shorten an ss_hot part beyond +3.4 sigma.
+     - Serious
+     - The pair's tail takes its own eight-finger mirror and the IK mirrors have four
+       fingers, which cut the sigma to 5.2 % over 30 samples. The DAC base is 18 units
+       (range 2.72 to 1, first step 5.6 %) and its units are 1 um by 8 um, so the MSB step
+       keeps 0.39 units of margin at 4.5 sigma.
+     - Row tau_untrimmed_spread (30 samples, printed); rows dac_msb_step and
+       dac_msb_step_corners; ``make trim-mismatch`` (ten samples at ss_hot and at
+       ff_cold, recorded in ``doc/trim_records.rst``); the trim rows.
+   * - L2
+     - A 10 mV VDD step reads as charge, because IN follows VDD: 1.24 V at SHAPER_OUT with
+       the detector returned to VSS, 67 mV with it returned to VDD.
+     - Serious
+     - The detector's bias filter returns to VDD (an application rule in the README), and
+       TEST is driven from VDD. The residual is reported.
+     - Bench supply (goals vss_return_e_per_mv and vdd_return_e_per_mv, every corner).
+   * - L3
+     - A part whose target lies beyond either end of the DAC came back as code 0 or 31
+       with a tau_f outside the limit and no warning.
+     - Serious
+     - rowcharge.trim.search raises OutOfRange with the end code and every code measured,
+       so the tester bins the channel.
+     - ``tests/test_trim.py`` with synthetic parts beyond each end and one just inside.
+   * - L4
+     - The channel peaks between 0.75 and 1.4 us over the corners, while the ENC row is
+       defined at 1 us.
+     - Moderate
+     - The enc bench prints its own peaking time; the ENC at exactly 1 us comes from the
+       model.
+     - The model and its table, not built yet (listed in ``signoff/pending``).
+   * - L5
+     - The pair returns at most Ik/2, so a mean signal current above about 0.7 nA walks
+       CSA_OUT to its rail, and nothing states the limit.
+     - Moderate
+     - The datasheet gives the limit and the rate curve from the model, with one
+       transistor run above it.
+     - Not built yet (listed in ``signoff/pending``).
+   * - L6
+     - Cf and Cinj sat in the CSA leaf and Cd in the reset leaf, so no common-centroid
+       array could hold the ratio Cd = 10 Cf that the pole-zero needs.
+     - Moderate
+     - One array of 5.77 um cap_cmim units in the reset leaf forms Cf (2), Cinj (1) and
+       Cd (20), common-centroid with a ring of dummies.
+     - LVS of the drawn reset leaf (``signoff/core.toml``); the linearity and reset rows on
+       the extracted core.
+   * - L7
+     - After a change from code 0 to 16 the pair sat off balance (CSA_OUT about 35 mV
+       high) for the 20 ms that the slow servo needs, so the decay read long and the
+       search kept bit 4.
+     - Serious
+     - MK, a mirror copy of 0.9 Ik/2 from the DAC output, sources into IN beside M4, so
+       only the dark current and the copy's 10 % remainder and mismatch are left to the
+       servo.
+     - ``benches/code_change.spice`` (live change 0 to 16 at tt) and
+       ``benches/live_trim.py`` (trim with live code changes), recorded in
+       ``doc/trim_records.rst``.
+   * - L8
+     - The README said that the search takes "the better of the last two codes", which
+       was read as possibly skipping the nearer code.
+     - Answered
+     - The search compares the final code with the next one and returns the nearer; the
+       README says so.
+     - ``tests/test_trim.py`` (search lands on the best code, takes the nearer of the
+       two).

@@ -24,6 +24,9 @@ CHANNEL_EVENTS += [(150 + 20 * k, 15.0) for k in range(10)] + [(350, 1.5)]
 CHANNEL_THRESHOLD_FC = 0.8
 HIT_WINDOW = 3e-6
 
+# The supply bench's VDD step
+SUPPLY_STEP_MV = 10.0
+
 
 def check_operating_point(folder):
     """Refuse a run whose operating point is off balance or came from ngspice's transient
@@ -101,13 +104,28 @@ def channel(folder):
             "hit_errors": missed + extra, "missed": missed, "extra": extra}
 
 
+def supply(folder):
+    """Charge read at SHAPER_OUT per mV of supply step, for each return of the detector
+    capacitance; the gain comes from the 2 fC pulse before the step."""
+    figures = {}
+    for label in ("vss", "vdd"):
+        t, v = read_trace(folder / f"supply_{label}.txt")
+        height, _, _ = measure.pulse_peak(t, v, 2e-6, 5e-6, 12e-6)
+        excursion = measure.largest_excursion(t, v, 17e-6, 20e-6, 30e-6)
+        charge = excursion / (height / 2e-15)
+        figures[f"{label}_return_e_per_mv"] = abs(charge) / ELECTRON / SUPPLY_STEP_MV
+        figures[f"{label}_return_shaper_mv"] = excursion * 1e3
+    return figures
+
+
 def power(folder):
     """The deck prints power_mw itself; only its operating point is checked here."""
     return {}
 
 
 BENCHES = {"power": power, "enc": enc, "linearity": linearity, "csa_loop": csa_loop, "core_loop": csa_loop,
-           "shaper_loop": shaper_loop, "reset_loop": reset_loop, "channel": channel}
+           "shaper_loop": shaper_loop, "reset_loop": reset_loop, "channel": channel,
+           "supply": supply}
 
 
 def main(argv):

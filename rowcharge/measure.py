@@ -49,6 +49,17 @@ def pulse_peak(t, v, baseline_from, event, stop):
     return float(height), float(peak_t), base
 
 
+def largest_excursion(t, v, baseline_from, event, stop):
+    """Signed excursion of v from its baseline (the mean over [baseline_from, event])
+    that is largest in magnitude over [event, stop]."""
+    base = mean_level(t, v, baseline_from, event)
+    _, vw = _window(t, v, event, stop)
+    if not np.all(np.isfinite(vw)):
+        raise MeasureError("the waveform holds a value that is not finite")
+    deviation = vw - base
+    return float(deviation[int(np.argmax(np.abs(deviation)))])
+
+
 def gain_error_pct(charges, peaks):
     """Largest deviation of peak per unit charge from the least-squares gain through zero, in %."""
     q = np.asarray(charges, float)

@@ -202,3 +202,19 @@ def test_read_traces_other_scale(tmp_path):
     path.write_text("0 1 0 2\n1 1 2 2\n")
     with pytest.raises(WaveformError):
         read_traces(path, 2)
+
+
+def test_largest_excursion_keeps_its_sign():
+    print("taking the largest excursion of a dip and of a bump")
+    t = np.linspace(0, 10e-6, 1001)
+    base = np.full(t.size, 1.4)
+    bump = base + 0.05 * np.exp(-((t - 6e-6) / 0.5e-6) ** 2) - 0.02 * np.exp(-((t - 8e-6) / 0.5e-6) ** 2)
+    assert measure.largest_excursion(t, bump, 0, 4e-6, 10e-6) == pytest.approx(0.05, rel=1e-3)
+    dip = base - 0.05 * np.exp(-((t - 6e-6) / 0.5e-6) ** 2) + 0.02 * np.exp(-((t - 8e-6) / 0.5e-6) ** 2)
+    assert measure.largest_excursion(t, dip, 0, 4e-6, 10e-6) == pytest.approx(-0.05, rel=1e-3)
+
+
+def test_largest_excursion_refuses_empty_window():
+    t = np.linspace(0, 10e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.largest_excursion(t, np.ones(11), 0, 4e-6, 4.1e-6)

@@ -43,8 +43,9 @@ cd fb 0 1p
 cmon fb 0 30f
 cwire fb 0 50f
 
-* IN starts near VDD less the input device's VSG, at every supply
-.nodeset v(in)={vdd-0.6} v(out)=1.0
+* IN starts 0.3 V below VDD at every supply. IN has no DC path but the loop, and from
+* a start below its level (VDD less the input device's VSG) Newton can return a nonsense IN.
+.nodeset v(in)={vdd-0.3} v(out)=1.0
 
 .control
 set num_threads=1
@@ -105,7 +106,8 @@ alter @ifoll[acmag] = 0
 * output swing at 3.0 V, open-loop gain at 10 kHz for several baselines
 alter vdd dc = 3.0
 alter @vi[acmag] = 1
-foreach level 0.9 1.0 1.5 1.8 1.9 2.0
+* Step the baseline in 0.1 V or less, so each op starts from the last one's solution
+foreach level 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1.7 1.8 1.9 2.0
   alter vref dc = $level
   op
   echo "swing at 3.0 V: baseline $level V"

@@ -140,11 +140,17 @@ foreach code 12 0 31
   echo "pz_tail_pct_1fc_code$code = $&tail1"
   echo "pz_tail_pct_15fc_code$code = $&tail15"
 
-  * fit ln of the 1 fC decay from 25 us to 55 us
+  * Fit ln of the 1 fC decay from 23 us down to a fifth of its level there, so the window
+  * spans about 1.6 tau_f at every code; a fixed window runs into the baseline at code 31
+  meas tran start_level find v(csa_out) at=23u
+  let end_level = base + 0.2 * (start_level - base)
+  meas tran fit_end when v(csa_out)=end_level fall=1 from=23u
+  let last = floor(fit_end / 20n)
+  set last_index = "$&last"
   let decay = v(csa_out) - base
   linearize decay
-  let x = time[1250,2750]
-  let y = ln(decay[1250,2750])
+  let x = time[1150,$last_index]
+  let y = ln(decay[1150,$last_index])
   let slope = (mean(x * y) - mean(x) * mean(y)) / (mean(x * x) - mean(x) * mean(x))
   let tau = -1e6 / slope
   echo "tau_us_code$code = $&tau"

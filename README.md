@@ -73,9 +73,9 @@ Run the tests (unit tests, then `signoff run` on every configuration in `signoff
 
 | Block | Schematic | Function |
 |---|---|---|
-| CSA | `xschem/csa.sch` | PMOS input, folded NMOS cascode, PMOS load, NMOS follower inside the loop; Cf = 100 fF, Cinj = 50 fF |
-| Reset | `xschem/reset.sch` | Krummenacher pair, asymmetric dark-current servo, compensation source, replica with tail N Ik, Cd = 1 pF |
-| DAC | `xschem/dac.sch` | 5-bit binary-weighted current DAC, Ik = Iu (32 + code) |
+| CSA | `xschem/csa.sch` | PMOS input, folded NMOS cascode, PMOS load, NMOS follower inside the loop |
+| Reset | `xschem/reset.sch` | Krummenacher pair, asymmetric dark-current servo, compensation source M4 with its mirror copy MK of 0.9 Ik/2, replica with tail N Ik, and one array of 50 fF cap_cmim units for Cf (100 fF), Cinj (50 fF) and Cd (1 pF) |
+| DAC | `xschem/dac.sch` | 5-bit binary-weighted current DAC, Ik = Iu (18 + code) |
 | Shaper | `xschem/shaper.sch` | stage 1 R1 ‖ C1 on a virtual ground, stage 2 two real poles and a gain of 2.25, both inverting |
 | Discriminator | `xschem/discriminator.sch` | two-stage open-loop comparator with internal hysteresis and an output inverter |
 | Monitor | `xschem/monitor.sch` | PMOS follower from CSA_OUT to the MON pad, on only with MON_EN |
@@ -90,8 +90,8 @@ batch mode.
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | VDD, VSS | supply | 3.0 to 3.6 V | one supply |
-| IN | analog input | about VDD minus 0.6 V | detector anode, electron collection |
-| TEST | analog input | DC level with steps of 20 to 300 mV | test charge through Cinj (20 mV is 1 fC) |
+| IN | analog input | about VDD minus 0.6 V | detector anode, electron collection; the detector's bias filter and guard must return to VDD |
+| TEST | analog input | DC level with steps of 20 to 300 mV | test charge through Cinj (20 mV is 1 fC); drive it from a source referenced to VDD |
 | IREF | current input | 5 uA into the macro | reference for every bias and the DAC |
 | TRIM[4:0] | digital input | 3.3 V CMOS | DAC code, TRIM[4] is the MSB |
 | VTH | analog input | baseline plus 30 to 700 mV | discriminator threshold |
@@ -99,13 +99,21 @@ batch mode.
 | MON_EN | digital input | 3.3 V CMOS | turns the monitor buffer on for trim and test |
 | MON | analog output | 10 pF pad load | buffered CSA_OUT |
 
+The input device's source is VDD, so IN follows VDD, and a supply step moves the charge
+Cdet times the step into IN unless the detector's capacitance returns to VDD as well.
+The application rule is therefore that the detector's bias filter and guard return to
+VDD, and that the tester drives TEST from a source referenced to VDD. The supply bench
+gives the residual charge for both returns (see Results).
+
 ## Trim
 
 The trim is Python product code (`rowcharge/trim.py`). With MON_EN high, the tester
 steps TEST down by 20 mV (1 fC), averages the MON records that follow a set number of
 steps, fits ln(MON minus baseline) between 2 mV and 20 mV (below 0.3 of 2nUT) with the
-baseline averaged over 30 us, and searches TRIM[4:0] MSB first, then takes the better
-of the last two codes. On silicon, wait for the MON baseline to settle after every
+baseline averaged over 30 us, and searches TRIM[4:0] MSB first, then takes the final
+code or the next one, whichever is nearer. A channel whose target lies
+beyond either end of the DAC raises `OutOfRange` (with every code measured), so that it
+can be binned. On silicon, wait for the MON baseline to settle after every
 code change and average 100 decays a code. The CI bench (`benches/trim.py`) starts
 each code from its operating point and takes one noise-free decay.
 
