@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
 .SECONDARY:
 
-.PHONY: all netlists layout unit test signoff channel seeds crossings trim-mismatch clean
+.PHONY: all netlists layout unit test signoff channel seeds crossings trim-mismatch code-change live-trim clean
 
 all: netlists
 
@@ -99,10 +99,13 @@ trim-mismatch: netlists build/nodeset/channel.spice
 	done; \
 	exit $$status
 
-# The trim search replayed with live code changes in one transient at tt, beside the
-# fresh-op search; LIVE_TRIM_CONFIG can name a configuration that holds the bench
+# A live trim-code change from 0 to 16 and back at tt, and the trim search replayed with
+# live code changes in one transient beside the fresh-op search (records/records.toml)
+code-change: netlists build/nodeset/channel.spice
+	signoff sim records/records.toml code_change --corner tt --out build/signoff/code_change
+
 live-trim: netlists build/nodeset/channel.spice
-	signoff sim $(or $(LIVE_TRIM_CONFIG),signoff/rowcharge.toml) live_trim --corner tt --out build/signoff/live_trim
+	signoff sim records/records.toml live_trim --corner tt --out build/signoff/live_trim
 	cat build/signoff/live_trim/spec/live_trim/tt/command.log
 
 clean:

@@ -154,6 +154,15 @@ Package impedance lost the operating point
    feeds VDD through the package now; the other benches keep the ideal source with
    which every corner and code converged.
 
+Slow operating points at ss_cold on the extracted core
+   At ss_cold every operating point of the channel with the extracted core starts Newton
+   from the corner's values, fails, and converges only through gmin stepping or the
+   transient op, 2 to 3 minutes each. The trim and baseline commands, which solve seven
+   and six operating points, did not finish within 20 minutes in the clean-clone run of
+   03cfc72. Their limit is now 45 minutes; the cause in the starting values is not found
+   yet. The probe's retries were also skipped when the first op failed outright, because
+   no balance vector existed; the probe now starts from an off-balance value.
+
 Layout of the CSA leaf
    Magic's rhigh with several segments or a snake extracts as no device, so R1 and R2
    are eight straight 46 um segments joined in Metal2, and the GDS gets the EXTBlock

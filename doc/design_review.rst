@@ -92,7 +92,9 @@ is not built yet says so, and the item stands in ``signoff/pending``.
      - M4 has only the input device's VSG across it.
      - Minor
      - Check its saturation in the crossing run at ff, 3.0 V, 70 C.
-     - Crossing runs, not run yet.
+     - ``make crossings`` (``doc/crossings.rst``): M4 keeps 0.44 V of VDS against a
+       VDSAT of 0.12 V at ff, 3.0 V, 70 C, on the reset block with IN set by the CSA's
+       VSG. The check on the whole channel at that crossing was not run.
    * - R13
      - CI time was underestimated (130 CPU minutes).
      - Minor

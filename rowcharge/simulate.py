@@ -41,14 +41,14 @@ def operating_point_error(log_text):
     stopped) is allowed only in those retries, before the last such line, never in an
     analysis.
     """
-    matches = list(re.finditer(r"(?m)^op_balance_mv\s*=\s*(\S+)", log_text))
+    matches = list(re.finditer(r"(?m)^op_balance_mv[ \t]*=[ \t]*(\S*)", log_text))
     match = matches[-1] if matches else None
     if not match:
         return "the deck printed no op_balance_mv"
     try:
         balance = float(match[1])
     except ValueError:
-        return f"op_balance_mv is not a number: {match[1]}"
+        return f"op_balance_mv is not a number: {match[1]!r}"
     if not balance <= BALANCE_LIMIT_MV:
         return f"no operating point with the reset pair balanced (CSA_OUT - VREF {balance:.1f} mV)"
     if FALLBACK_NOTE in log_text[match.end():]:

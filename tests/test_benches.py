@@ -28,6 +28,7 @@ def test_fallback_in_a_retried_probe_passes(tmp_path):
     "op_balance_mv = nan\n",
     "op_balance_mv = many\n",
     "Note: Simulation executed from .control section\n",  # no balance printed
+    "op_balance_mv = \nDoing analysis at TEMP = 0.000000\n",  # every op failed, nothing to print
 ])
 def test_unusable_operating_point_fails(tmp_path, text):
     write_log(tmp_path, text)

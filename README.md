@@ -24,35 +24,54 @@ term reaches the shaper.
 
 ## Results
 
-Every figure below is on the schematic (leaf netlists from xschem, kit models, estimated
-wire loads), from `.ci/run` on a clean clone of commit 8746007 on 2026-12-23, whose
-`signoff run signoff/rowcharge.toml` ended SIGNOFF OPEN (only model_agreement open) in
-635 s; the gain row is from the same channel runs. Corners: tt (3.3 V, 27 C), ss_hot
-(3.0 V, 70 C), ss_cold (3.0 V, 0 C), ff_cold (3.6 V, 0 C), with the kit's worst and best
-passives at ss and ff. The ENC is an estimate from .noise. In one linearity mismatch
-sample the first op fell back to ngspice's transient op and the retry with the tie of
-S moved converged (signoff notes this); its figures come from the retried op.
+The CSA and reset are drawn and extracted (capacitance only); the other leaves are
+schematics with estimated wire loads. The extracted figures below are from `.ci/run` on a
+clean clone of commit 03cfc72 on 2026-12-23 (42 min wall time on 8 cores shared with
+other runs), whose `signoff run signoff/core.toml` ended SIGNOFF PASS and whose
+`signoff run signoff/rowcharge.toml` ended SIGNOFF FAIL: at ss_cold the trim and
+baseline commands did not finish within their 20 minutes, because every operating
+point of the extracted core at that corner goes through gmin stepping (2 to 3 minutes
+each). Their time limit is now 45 minutes; no run with that limit has been made. The
+schematic figures are from the clean-clone run of 8746007 (earlier circuits, before the
+changes of the review of the first landing). Corners: tt (3.3 V, 27 C), ss_hot (3.0 V,
+70 C), ss_cold (3.0 V, 0 C), ff_cold (3.6 V, 0 C), with the kit's worst and best
+passives at ss and ff. The ENC is an estimate from .noise.
 
-| Row | Specification's limit | tt | ss_hot | ss_cold | ff_cold | Bench |
-|---|---|---|---|---|---|---|
-| ENC at 3 pF, 1 us, 1 nA | at most 300 e rms (stretch 220) | 186.5 | 201.4 | 186.7 | 179.3 | enc |
-| Discharge time constant after trim (us) | 9.4 to 10.6 | 9.94 (code 12) | 10.06 (code 23) | 10.07 (code 12) | 10.12 (code 3) | trim |
-| Time constant at code 12, untrimmed (us) | reported | 9.94 | 12.54 | 10.07 | 8.07 | trim |
-| Baseline shift, 0 to 5 nA (mV) | at most 10 | 0.10 | 0.19 | 0.07 | 0.13 | baseline |
-| Linearity, 1 to 15 fC (%) | at most 1 | 0.11 | 0.16 | 0.20 | 0.12 | linearity |
-| CSA phase margin at 0 / 5 / 10 pF (deg) | at least 50 | 74.6 / 87.7 / 89.6 | 73.6 / 87.3 / 89.4 | 73.5 / 87.1 / 89.2 | 75.6 / 88.1 / 89.8 | csa_loop |
-| Shaper phase margin, smaller stage (deg) | at least 50 | 76.5 | 77.5 | 77.5 | 75.2 | shaper_loop |
-| Reset undershoot after 15 fC (%) | at most 10 | 0.025 | 0.023 | 0.025 | 0.024 | reset_loop |
-| Power, MON_EN low (mW) | at most 1.6 (tt) | 0.970 | | | | power |
-| Peaking time (ns) | 900 to 1100 (tt) | 1003 | 1230 | 1406 | 747 | channel |
-| Gain at SHAPER_OUT (mV/fC) | reported | 38.9 | 35.4 | 35.7 | 43.0 | channel |
-| Hit errors over the event train, noise on | 0 | 0 | 0 | 0 | 0 | channel |
-| Model shaper peak against transistors | within 3 % | not built yet | | | | model |
+| Row | Specification's limit | tt | ss_hot | ss_cold | ff_cold | Schematic, worst | Bench |
+|---|---|---|---|---|---|---|---|
+| ENC at 3 pF, 1 us, 1 nA (e rms) | at most 300 (stretch 220) | 177.7 | 194.4 | 188.8 | 165.0 | 201.4 | enc |
+| Discharge time constant after trim (us) | 9.4 to 10.6 | 9.94 (code 12) | 9.90 (code 20) | not finished | 10.09 (code 6) | 10.12 | trim |
+| Time constant at code 12, untrimmed (us) | reported | 9.94 | 12.50 | not finished | 8.09 | 8.07 to 12.54 | trim |
+| Baseline shift, 0 to 5 nA (mV) | at most 10 | 0.28 | 0.49 | not finished | 0.88 | 0.19 | baseline |
+| Linearity, 1 to 15 fC (%) | at most 1 | 0.29 | 0.35 | 0.56 | 0.17 | 0.20 | linearity |
+| CSA phase margin at 0 / 5 / 10 pF (deg) | at least 50 | 66.8 / 86.7 / 89.3 | 65.7 / 86.4 / 89.2 | 65.7 / 86.2 / 89.0 | 67.9 / 87.2 / 89.6 | 73.5 | csa_loop |
+| Core phase margin at 0 / 5 / 10 pF (deg) | at least 50 | 68.7 / 85.3 / 88.5 | 68.1 / 84.8 / 88.2 | 68.0 / 84.6 / 88.0 | 69.5 / 85.8 / 88.8 | | core_loop |
+| Shaper phase margin, smaller stage (deg) | at least 50 | 77.1 | 77.9 | 78.0 | 75.9 | 75.2 | shaper_loop |
+| Reset undershoot after 15 fC (%) | at most 10 | 0.72 | 0.48 | 0.54 | 1.06 | 0.025 | reset_loop |
+| Power, MON_EN low (mW) | at most 1.6 (tt) | 0.970 | | | | 0.970 | power |
+| Peaking time (ns) | 900 to 1100 (tt) | 1001 | 1228 | 1405 | 745 | 1003 | channel |
+| Gain at SHAPER_OUT (mV/fC) | reported | 39.3 | 35.8 | 36.0 | 43.5 | | channel |
+| Hit errors over the event train, noise on | 0 | 0 | 0 | 0 | 0 | 0 | channel |
+| DAC step from code 15 to 16 (units) | at least 0 | 1.006 | 1.004 | 1.008 | 1.007 | | dac_step |
+| Model shaper peak against transistors | within 3 % | not built yet | | | | | model |
 
-Mismatch samples at tt (ten, fixed seeds): baseline shift 0.01 to 1.13 mV, linearity
-0.02 to 0.29 %, time constant after trim 9.89 to 10.10 us.
+Mismatch samples at tt (fixed seeds, extracted core): time constant after trim 9.83 to
+10.16 us (ten), baseline shift 0.02 to 5.76 mV (ten), linearity 0.15 to 0.39 % (ten),
+DAC step 0.75 to 1.33 units with a sigma of 0.133 units (30, so 0.39 units of margin at
+4.5 sigma), and the untrimmed time constant at code 12 has a sigma of 4.83 % of its mean
+(30 samples).
 
-The channel sits at CSA_OUT = 1.0006 V, IN = 2.6866 V and S = 2.5814 V at tt and 1 nA.
+Supply rejection at tt (10 mV VDD step with a 20 ns edge through 2 nH and the damped
+1 nF decoupling, TEST driven from VDD, `signoff sim signoff/rowcharge.toml supply
+--corner tt` on the extracted core): 19,700 e per mV with the detector returned to VSS
+(SHAPER_OUT saturates at 1.25 V, so this is a lower bound) and 880 e per mV with it
+returned to VDD (SHAPER_OUT moves 56 mV). The four corners are printed in every
+sign-off run.
+
+The records too long for CI are in `doc/crossings.rst` (every block's bench at the
+crossings of process, supply, temperature and passives) and `doc/trim_records.rst` (the
+trim with mismatch at ss_hot and ff_cold, a live code change, and the trim with live
+code changes).
 
 ## Commands
 
@@ -80,7 +99,7 @@ Run the tests (unit tests, then `signoff run` on every configuration in `signoff
 | Discriminator | `xschem/discriminator.sch` | two-stage open-loop comparator with internal hysteresis and an output inverter |
 | Monitor | `xschem/monitor.sch` | PMOS follower from CSA_OUT to the MON pad, on only with MON_EN |
 | Bias | `xschem/bias.sch` | IREF mirrors to every block, VREF and VREF_SH from kit resistors, filtered by cap_cmim |
-| Channel | `spice/rowcharge.spice` | the leaves with estimated wire loads; `rowcharge_open` brings the loops out for the loop-gain benches |
+| Channel | `spice/rowcharge.spice` | the leaves with estimated wire loads of the routes to blocks not drawn yet; `rowcharge_open` brings the loops out for the loop-gain benches |
 
 `make netlists` builds `build/netlist/*.spice` from the schematics with xschem in
 batch mode.
@@ -130,7 +149,8 @@ make every bench converge at every corner:
 - `make` solves the channel at each corner of the specification from its committed
   seed (`benches/seeds/`, the corner's solution when the seeds were last written) and
   writes `build/nodeset/channel.spice` (and `channel_open.spice` for the loop
-  benches), whose .nodeset values are those of the corner nearest in supply and
+  benches, `core_open.spice` for the core bench), solved on the netlists that the
+  benches simulate (the merged extraction of the drawn leaves), whose .nodeset values are those of the corner nearest in supply and
   temperature. Each deck sets the card's temperature to its own and solves the op;
   while CSA_OUT is more than 0.1 V from VREF it moves the tie by 20 or 50 mV and
   solves again, and prints op_balance_mv. Every bench refuses a run whose op is off
@@ -138,6 +158,33 @@ make every bench converge at every corner:
 
 After a change of the circuits, `make seeds` writes the latest solutions back as the
 seeds (`rowcharge/nodeset.py` says how the seeds were first found).
+
+## Layout
+
+The CSA and reset leaves are drawn by `layout/csa.tcl` and `layout/reset.tcl`, which
+place the kit's device generators in Magic and wire them by coordinates. `make layout`
+writes `build/layout/csa.gds` and `build/layout/reset.gds` (Magic leaves the rhigh
+resistors without their EXTBlock and nSD layers, which `layout/fix_layers.py` adds).
+The input device is one block of 120 fingers with a dummy at each end, and IN runs
+between VDD shields away from the follower output. The reset leaf holds the one array
+of unit cap_cmim (two for Cf, one for Cinj, twenty for Cd) in a 7 by 7 common-centroid
+block with a ring of dummies, and the Krummenacher pair and replica are interdigitated
+from one 2 um by 10 um unit with dummies at the row ends.
+
+| Leaf | Area | Plot |
+|---|---|---|
+| CSA | 20,374 um² | `doc/layout_csa.png` |
+| Reset | 51,403 um² | `doc/layout_reset.png` |
+
+`signoff/core.toml` signs off the drawn core: DRC, LVS, extraction with capacitance
+only, and the CSA loop's phase margin on the extraction. In `signoff/rowcharge.toml`
+both leaves have their layouts, so every row simulates the extracted core. Magic
+extracts every finger as its own device, which made the benches ten times slower, so
+the rows simulate `build/merged/CELL.spice`, the extraction with its parallel fingers
+merged into one instance each by `rowcharge/merge.py`; signoff checks that netlist
+against the schematic and against Magic's capacitance.
+
+`$PYTHON_EXE layout/render.py GDS PNG` draws a leaf's plot from its GDS.
 
 ## Benches
 
@@ -157,6 +204,10 @@ title line says what it drives, what it measures and which noise is on.
 | reset_loop | `benches/reset_loop.spice` | undershoot_pct within 300 us of 15 fC |
 | power | `benches/power.spice` | power_mw from VDD with IREF, from a transient |
 | channel | `benches/channel.spice` | peaking_ns and hit_errors over the event train with noise on |
+| decay | `benches/trim.py --code 12` | tau_untrimmed_us at code 12 alone, for the 30-sample spread |
+| dac_step | `benches/dac_step.spice` | msb_step_units, the DAC's step from code 15 to 16 in unit currents |
+| supply | `benches/supply.spice` | vss_return_e_per_mv and vdd_return_e_per_mv after a 10 mV VDD step through the package |
+| core_loop | `benches/core_loop.spice` | pm_deg of the drawn CSA and reset with the shaper and monitor schematics as load (`signoff/core.toml`) |
 
 Block benches for design work are in `benches/blocks/` (`make block-csa`, for
 example). The review of the plan is in `doc/design_review.rst` and the design
