@@ -65,8 +65,9 @@ Supply rejection at tt (10 mV VDD step with a 20 ns edge through 2 nH and the da
 1 nF decoupling, TEST driven from VDD, `signoff sim signoff/rowcharge.toml supply
 --corner tt` on the extracted core): 19,700 e per mV with the detector returned to VSS
 (SHAPER_OUT saturates at 1.25 V, so this is a lower bound) and 880 e per mV with it
-returned to VDD (SHAPER_OUT moves 56 mV). The four corners are printed in every
-sign-off run.
+returned to VDD (SHAPER_OUT moves 56 mV). The same command at ss_hot and ff_cold gave
+943 and 822 e per mV with the VDD return (19,700 and 19,300 with the VSS return). The
+four corners are printed in every sign-off run.
 
 The records too long for CI are in `doc/crossings.rst` (every block's bench at the
 crossings of process, supply, temperature and passives) and `doc/trim_records.rst` (the
