@@ -216,10 +216,6 @@ def replay(sequence, measure_live, rounds=ROUNDS, report=print):
     raise TrimError(f"the search still left the held codes after {rounds} rounds")
 
 
-# Seed the balance that op_probe.control reads. Where its first op fails outright, no
-# vector is written and the probe would skip its retries with the tie of S moved.
-SEED_BALANCE = "let balance = 1\n"
-
 # Move the tie of S to the solved S, so that it carries no current when it opens and the
 # pair is settled at the start code; where Newton misses there, the probe's op stands
 SETTLE_TIE = """op
@@ -244,7 +240,7 @@ def run_deck(name, title, extra, control, test):
     deck = folder / f"{name}.sp"
     deck.write_text(PRELUDE.format(title=title, header=header, netlist=netlist, idark="1n", code=START_CODE,
                                    mon_en=1, test=test, root=ROOT)
-                    + extra + ".control\nset num_threads=1\nset probe_node = xdut.csa_out\n" + SEED_BALANCE
+                    + extra + ".control\nset num_threads=1\nset probe_node = xdut.csa_out\n"
                     + f".include {ROOT}/benches/op_probe.control\n" + SETTLE_TIE + control.strip() + "\n.endc\n.end\n")
     log = folder / f"{name}.log"
     with open(log, "w") as output:

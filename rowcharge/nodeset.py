@@ -98,7 +98,7 @@ def netlist_nets(text):
     nets = set()
     for line in text.splitlines():
         fields = line.split()
-        if fields and fields[0][0].lower() in "xmcrdq" and not fields[0].startswith("*"):
+        if fields and fields[0][0].lower() in "xmcrdq":
             nets.update(field.lower() for field in fields[1:] if "=" not in field)
     return nets
 
@@ -298,9 +298,11 @@ write {raw}
 """
 
 
-def solve_step(folder, corner, spec, start, first):
+def solve_step(folder, corner, spec, start, first, netlists, nets):
     """Solve one corner, from start ({node: volts} or None) at temperature first, then by a
-    temperature sweep to the corner's own; return its node voltages."""
+    temperature sweep to the corner's own; return its node voltages.
+
+    netlists: {cell: netlist} to include; nets: {cell: names of its netlist}."""
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     last = float(spec["temp"])
     first = last if first is None else float(first)
@@ -308,11 +310,6 @@ def solve_step(folder, corner, spec, start, first):
     analysis = "op" if first == last else f"dc temp {first} {last} {step_c}"
     start_file = folder / f"{corner}_start.spice"
     s_level = start[S_NODE]
-    netlists = cell_netlists()
-    missing = [str(path) for path in netlists.values() if not path.is_file()]
-    if missing:
-        raise NodesetError(f"netlist missing: {', '.join(missing)}")
-    nets = {cell: netlist_nets(path.read_text()) for cell, path in netlists.items()}
     start_file.write_text(plain_card(known_nodes(start, nets)))
     start_line = f".include {start_file}"
     name = f"{corner}_from_{first:g}"
@@ -365,6 +362,11 @@ def solve(folder, output):
     unplanned = sorted(set(corners) - set(planned))
     if unplanned:
         raise NodesetError(f"no solve is planned for corner(s) {', '.join(unplanned)}")
+    netlists = cell_netlists()
+    missing = [str(path) for path in netlists.values() if not path.is_file()]
+    if missing:
+        raise NodesetError(f"netlist missing: {', '.join(missing)}")
+    nets = {cell: netlist_nets(path.read_text()) for cell, path in netlists.items()}
     solutions = {}
     for corner, neighbour in CHAIN:
         # From the corner's own seed; else from the solved neighbour, by a sweep of
@@ -377,7 +379,7 @@ def solve(folder, output):
         failures = []
         for start, first in attempts:
             try:
-                solutions[corner] = solve_step(folder, corner, corners[corner], start, first)
+                solutions[corner] = solve_step(folder, corner, corners[corner], start, first, netlists, nets)
                 break
             except NodesetError as error:
                 failures.append(str(error))

@@ -110,3 +110,14 @@ def test_corner_card_refuses_solutions_without_s():
     del sols["tt"]["xdut.xchannel.xreset.s"]
     with pytest.raises(NodesetError):
         corner_card(sols, places)
+
+
+def test_known_nodes_keeps_only_nets_of_the_simulated_leaves():
+    print("filtering starting values against a drawn leaf's nets")
+    from rowcharge.nodeset import known_nodes, netlist_nets
+    nets = {"csa": netlist_nets(".subckt csa IN OUT VDD VSS\nX0 OUT highz VDD VSS sg13_hv_nmos w=1u l=1u\nC0 highz VSS 1f\n.ends\n")}
+    values = {"in": 2.7, "xdut.xchannel.vref": 1.0, "xdut.xchannel.xcsa.highz": 2.1,
+              "xdut.xchannel.xcsa.nbmid": 1.06, "xdut.xchannel.xcsa.xm1.dt": 0.0, "xdut.xchannel.xbias.nb": 0.9}
+    kept = known_nodes(values, nets)
+    assert set(kept) == {"in", "xdut.xchannel.vref", "xdut.xchannel.xcsa.highz", "xdut.xchannel.xbias.nb"}
+    assert kept["xdut.xchannel.xcsa.highz"] == 2.1
