@@ -1,17 +1,17 @@
-channel: whole channel at 3 pF with 1 nA dark current and its seeded shot noise on; a 3 fC event sets VTH at the baseline plus 0.8 fC and gives the peaking time, then an event train is counted on HIT
-.param cdet=3p idark=1n tcoll=100n shot_noise=1 noise_current=1n noise_step=10n noise_resistor=0
+channel: whole channel at 3 pF with 1 nA dark current and its seeded shot noise on; a 3 fC event sets VTH at the baseline plus 0.8 fC and gives the peaking time, an event train is counted on HIT, and the train's quiet noise is held against .noise of the shot noise alone
+.param cdet=3p idark=1n tcoll=100n shot_noise=1 noise_current=1n noise_step=10n noise_resistor=1
 .param code=12 vth=2.5 mon_en=0
 .include benches/detector.spice
 .include spice/rowcharge.spice
 .include benches/board.spice
-vtest test_drive 0 1.65
+vtest test_drive vdd {1.65-vdd}
 xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon rowcharge
 .include build/nodeset/channel.spice
 .include benches/hold.spice
 
 * Events: 3 fC to calibrate, 0.3 fC that must not fire, 1.5, 3 and 8 fC,
 * ten 15 fC at 20 us spacing, and 1.5 fC 20 us after the burst
-vevent event 0 pwl(
+vevent event 0 dc 0 ac 1 pwl(
 + 0 0 5u 0 5.001u {3f/tcoll*1e6} {5u+tcoll} {3f/tcoll*1e6} {5.001u+tcoll} 0
 + 30u 0 30.001u {0.3f/tcoll*1e6} {30u+tcoll} {0.3f/tcoll*1e6} {30.001u+tcoll} 0 60u 0
 + 60.001u {1.5f/tcoll*1e6} {60u+tcoll} {1.5f/tcoll*1e6} {60.001u+tcoll} 0 90u 0 90.001u {3f/tcoll*1e6}
@@ -34,6 +34,15 @@ echo "channel: operating point"
 .include benches/op_probe.control
 reset
 
+* Shot noise alone at SHAPER_OUT, for the check of the train's noise
+echo "channel: noise of the dark current"
+noise v(xdut.shaper_out) vevent dec 40 100 100meg 1
+setplot noise1
+wrdata channel_shot_noise.txt onoise_r.xdetector.rshot
+setplot const
+alterparam noise_resistor = 0
+reset
+
 * Threshold from the 3 fC event
 echo "channel: 3 fC calibration to 20 us"
 save xdut.shaper_out hit
@@ -45,14 +54,15 @@ let threshold = base + 0.8 * (top - base) / 3
 echo "vth_v = $&threshold"
 alterparam vth_train = $&threshold
 
-* Event train with the shot noise held for 50 ns
-* ngspice takes no step longer than the noise step, so the train holds each draw for
-* 50 ns instead of 10 ns. The density stays 2q Idark within 1 % up to 1 MHz, far above
-* the shaper's band, and the 20 ns step still resolves the pulses and HIT's edges.
+* Event train with the shot noise held for 40 ns
+* Each draw is held for 40 ns instead of 10 ns, because ngspice takes no step longer
+* than the noise step. The hold must be a whole multiple of the 20 ns maximum step, since
+* at a half-integer ratio trrandom keeps its first draw for the whole run. The density
+* stays 2q Idark within 1 % up to 1 MHz, and the 20 ns step still resolves HIT's edges.
 echo "channel: event train to 380 us"
-alterparam noise_step = 50n
+alterparam noise_step = 40n
 reset
-tran 50n 380u 0 20n
-wrdata channel_train.txt v(hit)
+tran 40n 380u 0 20n
+wrdata channel_train.txt v(hit) v(xdut.shaper_out)
 .endc
 .end

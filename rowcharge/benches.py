@@ -24,6 +24,14 @@ CHANNEL_EVENTS += [(150 + 20 * k, 15.0) for k in range(10)] + [(350, 1.5)]
 CHANNEL_THRESHOLD_FC = 0.8
 HIT_WINDOW = 3e-6
 
+# Quiet stretches of the train, at least 10 us after the last event and clear of the next,
+# where SHAPER_OUT carries only the injected shot noise
+CHANNEL_QUIET_WINDOWS = [(20e-6, 30e-6), (42e-6, 60e-6), (72e-6, 90e-6), (102e-6, 120e-6),
+                         (135e-6, 150e-6), (362e-6, 380e-6)]
+
+# Largest relative difference between the train's noise and the figure from .noise
+NOISE_AGREEMENT = 0.30
+
 # The supply bench's VDD step
 SUPPLY_STEP_MV = 10.0
 
@@ -57,10 +65,11 @@ def loop_margin(folder, name):
 def enc(folder):
     frequency, density = read_trace(folder / "enc_noise.txt")
     t, v = read_trace(folder / "enc_pulse.txt")
-    height, _, _ = measure.pulse_peak(t, v, 8e-6, 10e-6, 17e-6)
+    height, peak_t, _ = measure.pulse_peak(t, v, 8e-6, 10e-6, 17e-6)
     per_electron = height / (2e-15 / ELECTRON)
     value, rms = measure.enc_electrons(frequency, density, per_electron)
-    return {"enc_e": value, "noise_rms_uv": rms * 1e6, "gain_mv_per_fc": height / 2 * 1e3}
+    return {"enc_e": value, "noise_rms_uv": rms * 1e6, "gain_mv_per_fc": height / 2 * 1e3,
+            "peaking_ns": (peak_t - 10e-6) * 1e9}
 
 
 def linearity(folder):
@@ -94,14 +103,29 @@ def reset_loop(folder):
 def channel(folder):
     t, v = read_trace(folder / "channel_calibration.txt")
     height, peak_t, _ = measure.pulse_peak(t, v, 1e-6, 5e-6, 15e-6)
-    t, hit = read_trace(folder / "channel_train.txt")
+    t, (hit, shaper) = read_traces(folder / "channel_train.txt", 2)
     if hit.max() - hit.min() < 1.0:
         raise MeasureError("HIT never swings, so the train cannot be counted")
     edges = measure.rising_edges(t, hit, (hit.max() + hit.min()) / 2)
     events = [(start * 1e-6, charge > CHANNEL_THRESHOLD_FC) for start, charge in CHANNEL_EVENTS]
     missed, extra = measure.hit_errors(events, edges, HIT_WINDOW)
+    noise = train_noise(t, shaper, *read_trace(folder / "channel_shot_noise.txt"))
     return {"peaking_ns": (peak_t - 5e-6) * 1e9, "gain_mv_per_fc": height / 3 * 1e3,
-            "hit_errors": missed + extra, "missed": missed, "extra": extra}
+            "hit_errors": missed + extra, "missed": missed, "extra": extra, **noise}
+
+
+def train_noise(t, shaper, frequency, density):
+    """The train's SHAPER_OUT noise in its quiet windows against the rms that .noise gives
+    for the injected shot noise alone; refuses a train whose noise is not the one injected."""
+    live = measure.quiet_rms(t, shaper, CHANNEL_QUIET_WINDOWS)
+    expected = measure.spectrum_rms(frequency, density)
+    if not expected > 0:
+        raise MeasureError("the shot noise's density from .noise is zero")
+    ratio = live / expected
+    if abs(ratio - 1) > NOISE_AGREEMENT:
+        raise MeasureError(f"the train's quiet SHAPER_OUT has {live * 1e3:.3f} mV rms against "
+                           f"{expected * 1e3:.3f} mV from .noise (ratio {ratio:.2f})")
+    return {"train_noise_mv": live * 1e3, "shot_noise_mv": expected * 1e3, "noise_ratio": ratio}
 
 
 def supply(folder):

@@ -83,16 +83,44 @@ def largest_shift(levels, reference):
 
 def enc_electrons(frequency, density, peak_per_electron):
     """Equivalent noise charge from an output noise density (V/sqrt(Hz)) and the gain per electron."""
-    frequency = np.asarray(frequency, float)
-    density = np.asarray(density, float)
-    if len(frequency) < 10 or np.any(np.diff(frequency) <= 0):
-        raise MeasureError("noise spectrum needs ten or more rising frequencies")
-    if np.any(density < 0) or not np.all(np.isfinite(density)):
-        raise MeasureError("noise density must be finite and not negative")
     if not peak_per_electron > 0:
         raise MeasureError("gain per electron must be positive")
-    rms = math.sqrt(float(np.trapezoid(density ** 2, frequency)))
+    rms = spectrum_rms(frequency, density)
     return rms / peak_per_electron, rms
+
+
+def spectrum_rms(frequency, density):
+    """Rms of a noise density (per square root of Hz) integrated over its frequencies."""
+    frequency = np.asarray(frequency, float)
+    density = np.asarray(density, float)
+    if len(frequency) < 10 or len(density) != len(frequency) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("noise spectrum needs ten or more rising frequencies, one density each")
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise MeasureError("noise density must be finite and not negative")
+    return math.sqrt(float(np.trapezoid(density ** 2, frequency)))
+
+
+def quiet_rms(t, v, windows):
+    """Rms of v about a straight line fitted in each quiet window, pooled over the windows
+    by their length.
+
+    The line takes out the slow tails of earlier pulses, so that only the noise is left.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    if t.size != v.size or not np.all(np.isfinite(v)):
+        raise MeasureError("waveform vectors differ in length or hold a value that is not finite")
+    if not windows:
+        raise MeasureError("no quiet windows given")
+    power, length = 0.0, 0.0
+    for start, stop in windows:
+        tw, vw = _window(t, v, start, stop)
+        if tw.size < 20:
+            raise MeasureError(f"fewer than 20 samples between {start:g} and {stop:g} s")
+        residual = vw - np.polyval(np.polyfit(tw - tw[0], vw, 1), tw - tw[0])
+        power += float(np.trapezoid(residual ** 2, tw))
+        length += tw[-1] - tw[0]
+    return math.sqrt(power / length)
 
 
 def tian_loop_gain(voltage_run, current_run):

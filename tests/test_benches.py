@@ -49,16 +49,62 @@ def test_channel_counts_a_missed_burst_event(tmp_path):
     for start, charge in benches.CHANNEL_EVENTS:
         if charge > benches.CHANNEL_THRESHOLD_FC and start != 250:
             hit[(t > start * 1e-6 + 0.8e-6) & (t < start * 1e-6 + 1.5e-6)] = 3.3
-    np.savetxt(tmp_path / "channel_train.txt", np.column_stack([t, hit]))
+    quiet = 1.4 + 0.5e-3 * np.random.default_rng(3).standard_normal(t.size)
+    np.savetxt(tmp_path / "channel_train.txt", np.column_stack([t, hit, t, quiet]))
+    np.savetxt(tmp_path / "channel_shot_noise.txt", np.column_stack(flat_density(0.5e-3)))
     figures = benches.channel(tmp_path)
     assert figures["missed"] == 1
     assert figures["extra"] == 0
+    assert figures["noise_ratio"] == pytest.approx(1.0, abs=0.05)
     assert figures["peaking_ns"] == pytest.approx(1000, abs=15)
 
 
 def test_channel_refuses_flat_hit(tmp_path):
     t = np.arange(0, 380e-6, 10e-9)
     np.savetxt(tmp_path / "channel_calibration.txt", np.column_stack([t, 1.4 + 0.1 * np.exp(-((t - 6e-6) / 1e-6) ** 2)]))
-    np.savetxt(tmp_path / "channel_train.txt", np.column_stack([t, np.zeros(t.size)]))
+    np.savetxt(tmp_path / "channel_train.txt", np.column_stack([t, np.zeros(t.size), t, np.full(t.size, 1.4)]))
     with pytest.raises(MeasureError):
+        benches.channel(tmp_path)
+
+
+def quiet_train(rms, seed=7):
+    """A train's SHAPER_OUT with white noise of the given rms and a slow pulse tail."""
+    generator = np.random.default_rng(seed)
+    t = np.arange(0, 380e-6, 20e-9)
+    return t, 1.4 + 0.002 * np.exp(-t / 50e-6) + rms * generator.standard_normal(t.size)
+
+
+def flat_density(rms):
+    frequency = np.linspace(100, 1e6, 400)
+    return frequency, np.full(frequency.size, rms / np.sqrt(frequency[-1] - frequency[0]))
+
+
+def test_train_noise_agrees_with_its_density():
+    t, shaper = quiet_train(0.54e-3)
+    figures = benches.train_noise(t, shaper, *flat_density(0.54e-3))
+    assert figures["noise_ratio"] == pytest.approx(1.0, abs=0.03)
+    assert figures["train_noise_mv"] == pytest.approx(0.54, rel=0.03)
+
+
+@pytest.mark.parametrize("live, expected", [(0.15e-3, 0.54e-3), (0.54e-3, 0.15e-3), (1.08e-3, 0.54e-3),
+                                            (0.54e-3, 1.08e-3)])
+def test_train_noise_refuses_frozen_or_doubled_noise(live, expected):
+    t, shaper = quiet_train(live)
+    with pytest.raises(MeasureError):
+        benches.train_noise(t, shaper, *flat_density(expected))
+
+
+def test_train_noise_refuses_silent_density():
+    t, shaper = quiet_train(0.54e-3)
+    frequency = np.linspace(100, 1e6, 400)
+    with pytest.raises(MeasureError):
+        benches.train_noise(t, shaper, frequency, np.zeros(frequency.size))
+
+
+def test_channel_refuses_missing_shot_noise_file(tmp_path):
+    t = np.arange(0, 380e-6, 10e-9)
+    np.savetxt(tmp_path / "channel_calibration.txt", np.column_stack([t, 1.4 + 0.1 * np.exp(-((t - 6e-6) / 1e-6) ** 2)]))
+    hit = np.where((t % 30e-6) < 1e-6, 3.3, 0.0)
+    np.savetxt(tmp_path / "channel_train.txt", np.column_stack([t, hit, t, np.full(t.size, 1.4)]))
+    with pytest.raises(WaveformError):
         benches.channel(tmp_path)

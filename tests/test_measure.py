@@ -218,3 +218,55 @@ def test_largest_excursion_refuses_empty_window():
     t = np.linspace(0, 10e-6, 11)
     with pytest.raises(measure.MeasureError):
         measure.largest_excursion(t, np.ones(11), 0, 4e-6, 4.1e-6)
+
+
+def test_spectrum_rms_known_answer():
+    frequency = np.linspace(1e3, 1e6 + 1e3, 101)
+    density = np.full(frequency.size, 20e-9)
+    assert measure.spectrum_rms(frequency, density) == pytest.approx(20e-9 * 1e3, rel=1e-6)
+
+
+@pytest.mark.parametrize("frequency, density", [
+    (np.linspace(1, 10, 5), np.ones(5)),  # too few points
+    (np.linspace(10, 1, 20), np.ones(20)),  # falling
+    (np.linspace(1, 10, 20), -np.ones(20)),  # negative
+    (np.linspace(1, 10, 20), np.full(20, np.nan)),
+    (np.linspace(1, 10, 20), np.ones(19)),  # one density short
+])
+def test_spectrum_rms_refuses_garbled_input(frequency, density):
+    with pytest.raises(MeasureError):
+        measure.spectrum_rms(frequency, density)
+
+
+def test_quiet_rms_known_answer_without_slope_or_offset():
+    t = np.linspace(0, 100e-6, 100001)
+    noise = 0.5e-3 * math.sqrt(2) * np.sin(2 * math.pi * 1e6 * t)
+    v = 1.4 + 2e2 * t + noise
+    rms = measure.quiet_rms(t, v, [(10e-6, 30e-6), (50e-6, 90e-6)])
+    assert rms == pytest.approx(0.5e-3, rel=0.01)
+
+
+def test_quiet_rms_pools_windows_by_length():
+    t = np.linspace(0, 40e-6, 40001)
+    v = np.where(t < 10e-6, 1e-3, 2e-3) * math.sqrt(2) * np.sin(2 * math.pi * 2e6 * t)
+    rms = measure.quiet_rms(t, v, [(0, 10e-6), (10e-6, 40e-6)])
+    assert rms == pytest.approx(math.sqrt((1e-6 * 10 + 4e-6 * 30) / 40), rel=0.02)
+    reverse = measure.quiet_rms(t, v, [(10e-6, 40e-6), (0, 10e-6)])
+    assert reverse == pytest.approx(rms, rel=1e-9)
+
+
+@pytest.mark.parametrize("windows", [[], [(0, 1e-9)], [(50e-6, 60e-6)]])
+def test_quiet_rms_refuses_missing_windows(windows):
+    t = np.linspace(0, 40e-6, 4001)
+    with pytest.raises(MeasureError):
+        measure.quiet_rms(t, np.zeros(t.size), windows)
+
+
+def test_quiet_rms_refuses_garbled_waveform():
+    t = np.linspace(0, 40e-6, 4001)
+    v = np.zeros(t.size)
+    v[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.quiet_rms(t, v, [(0, 20e-6)])
+    with pytest.raises(MeasureError):
+        measure.quiet_rms(t, v[:-1], [(0, 20e-6)])
