@@ -1,6 +1,7 @@
 # rowcharge build and checks
 
 SHELL := /bin/bash
+comma := ,
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK := ihp-sg13g2
@@ -140,16 +141,15 @@ model-records: build/requirements.stamp netlists build/nodeset/channel.spice
 
 .PHONY: noise-table rate-limit power-up plots
 
-# The table of noise contributions at tt and ss_hot, beside the enc bench's figure
-NOISE_CORNERS := tt ss_hot
+# The table of noise contributions at every corner, from the enc bench's own runs at the
+# code that the trim gives there
+NOISE_CORNERS := tt ss_hot ss_cold ff_cold
+NOISE_RUN := build/signoff/noise_enc
 
 noise-table: build/requirements.stamp netlists build/nodeset/channel.spice
-	@for corner in $(NOISE_CORNERS); do \
-	  signoff sim records/records.toml noise_table --corner $$corner --out build/signoff/noise_table_$$corner || exit 1; \
-	  signoff sim signoff/rowcharge.toml enc --corner $$corner --out build/signoff/noise_enc_$$corner || exit 1; \
-	done
+	signoff sim signoff/rowcharge.toml enc --corner $(subst $(eval) ,$(comma),$(NOISE_CORNERS)) -j 2 --out $(NOISE_RUN)
 	$(PYTHON) -m rowcharge.noise_table write doc/noise_table.rst \
-	  $(foreach corner,$(NOISE_CORNERS),build/signoff/noise_table_$(corner)/spec/noise_table/$(corner) build/signoff/noise_enc_$(corner)/spec/enc/$(corner))
+	  $(foreach corner,$(NOISE_CORNERS),$(NOISE_RUN)/spec/enc/$(corner))
 
 # One run at tt above the count-rate limit, with the recovery after it
 rate-limit: build/requirements.stamp netlists build/nodeset/channel.spice

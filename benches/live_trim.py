@@ -239,7 +239,7 @@ def run_deck(name, title, extra, control, test):
     header, netlist, folder = environment()
     deck = folder / f"{name}.sp"
     deck.write_text(PRELUDE.format(title=title, header=header, netlist=netlist, idark="1n", code=START_CODE,
-                                   mon_en=1, test=test, root=ROOT)
+                                   mon_en=1, test=test, root=ROOT, noise_resistor=0, event="0")
                     + extra + ".control\nset num_threads=1\nset probe_node = xdut.csa_out\n"
                     + f".include {ROOT}/benches/op_probe.control\n" + SETTLE_TIE + control.strip() + "\n.endc\n.end\n")
     log = folder / f"{name}.log"

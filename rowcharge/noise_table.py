@@ -263,15 +263,27 @@ def run_figures(folder, netlists=ROOT / "build" / "netlist"):
     return figures
 
 
+def trimmed_code(folder):
+    """The code that the enc bench trimmed to, from its printed figures."""
+    log = Path(folder) / "command.log"
+    if not log.is_file():
+        raise NoiseTableError(f"{log}: the enc bench's output is missing")
+    match = re.search(r"(?m)^code\s*=\s*(\d+)\s*$", log.read_text(errors="replace"))
+    if not match:
+        raise NoiseTableError(f"{log}: no trimmed code printed")
+    return int(match[1])
+
+
 def write_table(target, runs, command, when=None):
-    """The generated page from pairs of run folders (noise_table, enc), one column each,
-    named by the noise_table folder (spec/noise_table/CORNER)."""
+    """The generated page from run folders of the enc bench (spec/enc/CORNER), one column
+    each, named by the folder."""
     columns = {}
-    for noise_folder, enc_folder in runs:
-        print(f"noise_table: reading {noise_folder} and {enc_folder}", flush=True)
-        figures = run_figures(noise_folder)
-        figures["enc_e"] = benches.enc(Path(enc_folder))["enc_e"]
-        columns[Path(noise_folder).name] = figures
+    for folder in runs:
+        print(f"noise_table: reading {folder}", flush=True)
+        figures = run_figures(folder)
+        figures["enc_e"] = benches.enc(Path(folder))["enc_e"]
+        figures["code"] = trimmed_code(folder)
+        columns[Path(folder).name] = figures
     if not columns:
         raise NoiseTableError("no runs to tabulate")
     corners = list(columns)
@@ -288,10 +300,11 @@ def write_table(target, runs, command, when=None):
         "===================",
         "",
         "Each figure below is the ENC that one group of devices would give alone, from",
-        "ngspice's .noise at SHAPER_OUT (3 pF, 1 nA of dark current, code 12, the CSA and",
-        "reset extracted) integrated from 100 Hz to 100 MHz and divided by the peak per",
-        "electron of a 2 fC pulse in the same run. The groups add in quadrature to the",
-        "total, which is the enc bench's figure.",
+        "ngspice's .noise at SHAPER_OUT (3 pF, 1 nA of dark current, the CSA and reset",
+        "extracted) integrated from 100 Hz to 100 MHz and divided by the peak per electron",
+        "of a 2 fC pulse in the same run. Each column is one run of the enc bench, at the",
+        "code that the trim gives at its corner. The groups add in quadrature to the total,",
+        "which is the enc bench's figure.",
         f"The table was made on {when} with ``{command}``.",
         "",
         ".. list-table:: ENC contributions (e rms)",
@@ -301,6 +314,7 @@ def write_table(target, runs, command, when=None):
         "     - Devices",
     ]
     lines += [f"     - {corner}" for corner in corners]
+    lines += row("Trim", "Code", "code", 0)
     for key, block, devices in GROUPS:
         lines += row(block, devices, key)
     lines += row("Total", "Sum in quadrature", "total")
@@ -312,21 +326,21 @@ def write_table(target, runs, command, when=None):
 
 
 def main(argv):
-    """`run [FOLDER]` prints one run's figures (the bench's post); `write PAGE NOISE ENC
-    [NOISE ENC]...` writes the generated page."""
+    """`run [FOLDER]` prints one run's figures; `write PAGE ENC_RUN [ENC_RUN]...` writes the
+    generated page from runs of the enc bench."""
     try:
         if len(argv) >= 2 and argv[1] == "run":
             folder = argv[2] if len(argv) > 2 else os.environ.get("SIGNOFF_DIR", ".")
             for name, value in run_figures(folder).items():
                 print(f"{name} = {value:.6g}")
             return 0
-        if len(argv) >= 5 and argv[1] == "write" and len(argv) % 2 == 1:
-            write_table(argv[2], list(zip(argv[3::2], argv[4::2])), "make noise-table")
+        if len(argv) >= 4 and argv[1] == "write":
+            write_table(argv[2], argv[3:], "make noise-table")
             return 0
     except (NoiseTableError, MeasureError, WaveformError, OSError) as error:
         print(f"noise_table: {error}", file=sys.stderr)
         return 1
-    print("usage: python3 -m rowcharge.noise_table run [FOLDER] | write PAGE NOISE ENC [NOISE ENC]...",
+    print("usage: python3 -m rowcharge.noise_table run [FOLDER] | write PAGE ENC_RUN [ENC_RUN]...",
           file=sys.stderr)
     return 2
 

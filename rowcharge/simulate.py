@@ -10,13 +10,15 @@ ROOT = Path(__file__).resolve().parent.parent
 PRELUDE = """{title}
 .include {header}
 .include {netlist}
-.param cdet=3p idark={idark} tcoll=100n shot_noise=0 noise_current=1n noise_step=10n noise_resistor=0
+.param cdet=3p idark={idark} tcoll=100n shot_noise=0 noise_current=1n noise_step=10n noise_resistor={noise_resistor}
 .param code={code} vth=2.5 mon_en={mon_en}
 .include {root}/benches/detector.spice
 .include {root}/spice/rowcharge.spice
 .include {root}/benches/board.spice
-vevent event 0 0
-vtest test_drive 0 {test}
+vevent event 0 {event}
+* TEST is driven from VDD, its levels given at the corner's supply
+vtest test_drive test_return {test}
+vtest_return test_return vdd {{-vdd}}
 xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon rowcharge
 .include {root}/build/nodeset/channel.spice
 .include {root}/benches/hold.spice
@@ -68,7 +70,8 @@ def environment():
     return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"])
 
 
-def run(name, title, control, code=12, idark="1n", mon_en=0, test="1.65", probe=True):
+def run(name, title, control, code=12, idark="1n", mon_en=0, test="1.65", probe=True, noise_resistor=0,
+        event="0"):
     """Run the channel with the operating-point holds, then the given control lines; return the log.
 
     Without the probe the control solves its own operating point and prints
@@ -78,7 +81,8 @@ def run(name, title, control, code=12, idark="1n", mon_en=0, test="1.65", probe=
     deck = folder / f"{name}.sp"
     start = f".include {ROOT}/benches/op_probe.control\n" if probe else "alterparam nodeset_temp = $temp\n"
     deck.write_text(PRELUDE.format(title=title, header=header, netlist=netlist, idark=idark, code=code,
-                                   mon_en=mon_en, test=test, root=ROOT)
+                                   mon_en=mon_en, test=test, root=ROOT, noise_resistor=noise_resistor,
+                                   event=event)
                     + ".control\nset num_threads=1\nset probe_node = xdut.csa_out\n"
                     + start + control.strip() + "\n.endc\n.end\n")
     return execute(deck, name, probed=probe)

@@ -141,3 +141,62 @@ def search(measure, target=10e-6, bits=5):
     if best == 0 and measured[0] < target:
         raise OutOfRange(f"code 0 already gives {measured[0] * 1e6:.3f} us, shorter than the target", result)
     return result
+
+
+# DAC base: Ik = Iu (DAC_BASE + code)
+DAC_BASE = 18
+
+
+def predicted_code(tau_nominal, nominal=12, target=10e-6, base=DAC_BASE, bits=5):
+    """Code whose time constant the one at the nominal code predicts, since tau_f goes as
+    1/(base + code); clipped to the DAC's range."""
+    if not (math.isfinite(tau_nominal) and tau_nominal > 0 and target > 0):
+        raise TrimError(f"cannot predict a code from {tau_nominal!r} s")
+    code = round((base + nominal) * tau_nominal / target - base)
+    return int(min(max(code, 0), (1 << bits) - 1))
+
+
+def trim_from_nominal(measure, nominal=12, target=10e-6, base=DAC_BASE, bits=5):
+    """Trim from one decay at the nominal code: measure the predicted code, then step
+    until two neighbouring codes bracket the target, and take the nearer of them.
+
+    A correct prediction costs three decays. Raises OutOfRange as search() does.
+    """
+    measured = {}
+    last = (1 << bits) - 1
+
+    def tau_at(code):
+        if code not in measured:
+            value = float(measure(code))
+            if not math.isfinite(value) or value <= 0:
+                raise TrimError(f"code {code} measured {value!r}, not a time constant")
+            measured[code] = value
+        return measured[code]
+
+    code = predicted_code(tau_at(nominal), nominal, target, base, bits)
+    for _ in range(last + 1):
+        if tau_at(code) > target:
+            if code == last:
+                result = TrimResult(last, measured[last], measured)
+                raise OutOfRange(f"code {last} still gives {measured[last] * 1e6:.3f} us, longer than the target",
+                                 result)
+            if tau_at(code + 1) <= target:
+                pair = (code, code + 1)
+                break
+            code += 1
+        else:
+            if code == 0:
+                if measured[0] < target:
+                    result = TrimResult(0, measured[0], measured)
+                    raise OutOfRange(f"code 0 already gives {measured[0] * 1e6:.3f} us, shorter than the target",
+                                     result)
+                pair = (0,)
+                break
+            if tau_at(code - 1) > target:
+                pair = (code - 1, code)
+                break
+            code -= 1
+    else:
+        raise TrimError("the time constant does not fall with the code")
+    best = min(pair, key=lambda each: abs(measured[each] - target))
+    return TrimResult(best, measured[best], measured)

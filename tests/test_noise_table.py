@@ -129,3 +129,18 @@ def test_missing_netlist_fails(run):
     (run / "cells.spice").unlink()
     with pytest.raises(NoiseTableError):
         figures(run)
+
+
+def test_trimmed_code_read_from_the_enc_output(run):
+    (run / "command.log").write_text("enc: code 20, tau 9.898 us\ncode = 20\ntau_us = 9.8980\n")
+    assert noise_table.trimmed_code(run) == 20
+
+
+@pytest.mark.parametrize("text", ["", "code = \n", "code = twenty\n", "enc: code 20\n"])
+def test_trimmed_code_garbled_or_missing_fails(run, text):
+    (run / "command.log").write_text(text)
+    with pytest.raises(NoiseTableError):
+        noise_table.trimmed_code(run)
+    (run / "command.log").unlink()
+    with pytest.raises(NoiseTableError):
+        noise_table.trimmed_code(run)

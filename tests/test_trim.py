@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from rowcharge.model.noisy_trim import low_passed_noise
-from rowcharge.trim import DecayWindow, OutOfRange, TrimError, decay_tau, fit_tau, search
+from rowcharge.trim import (DecayWindow, OutOfRange, TrimError, decay_tau, fit_tau, predicted_code, search,
+                            trim_from_nominal)
 from rowcharge.waveform import WaveformError
 
 STEP_PERIOD = 100e-6
@@ -156,3 +157,57 @@ def test_search_keeps_end_code_inside_range():
     # tau(31) is 9.9 us: inside the range, so code 31 is a good trim
     result = search(model_tau(30.6))
     assert result.code == 31
+
+
+def test_prediction_known_answer():
+    # 12.5 us at code 12 with a base of 18 gives 10 us at code 19.5, rounded to 20
+    assert predicted_code(12.5e-6) == 20
+    assert predicted_code(8.0e-6) == 6
+    assert predicted_code(30e-6) == 31
+    assert predicted_code(3e-6) == 0
+
+
+@pytest.mark.parametrize("value", [float("nan"), 0.0, -1e-6])
+def test_prediction_refuses_bad_tau(value):
+    with pytest.raises(TrimError):
+        predicted_code(value)
+
+
+@pytest.mark.parametrize("best", [0, 5, 12, 20, 31])
+def test_trim_from_nominal_takes_three_decays(best):
+    print(f"trimming from code 12 a part whose best code is {best}")
+    result = trim_from_nominal(model_tau(best))
+    assert result.code == best
+    assert len(result.measured) <= 3
+
+
+@pytest.mark.parametrize("scale, best", [(10.1e-6 * (BASE + 13), 13), (9.8e-6 * (BASE + 13), 12)])
+def test_trim_from_nominal_takes_nearer_of_bracket(scale, best):
+    result = trim_from_nominal(lambda code: scale / (BASE + code))
+    assert result.code == best
+    assert result.code == search(lambda code: scale / (BASE + code)).code
+
+
+@pytest.mark.parametrize("true_base, best", [(5, 25), (40, 5)])
+def test_trim_from_nominal_walks_when_prediction_misses(true_base, best):
+    # A DAC whose base is not the assumed one: the prediction misses and the walk finds the bracket
+    def part(code):
+        return 10e-6 * (true_base + best) / (true_base + code)
+    result = trim_from_nominal(part)
+    assert result.code == best
+    assert len(result.measured) > 3
+    assert result.code == search(part).code
+
+
+@pytest.mark.parametrize("best, end", [(33.5, 31), (-1.5, 0)])
+def test_trim_from_nominal_reports_part_beyond_range(best, end):
+    with pytest.raises(OutOfRange) as caught:
+        trim_from_nominal(model_tau(best))
+    assert caught.value.result.code == end
+
+
+def test_trim_from_nominal_refuses_bad_measure():
+    with pytest.raises(TrimError):
+        trim_from_nominal(lambda code: float("nan"))
+    with pytest.raises(TrimError):
+        trim_from_nominal(lambda code: 1e-6 * code - 5e-6 if code != 12 else 10e-6)
