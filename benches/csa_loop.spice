@@ -5,7 +5,7 @@ csa_loop: CSA loop gain by Tian's two injections at the follower output, with Cd
 .include spice/rowcharge.spice
 .include benches/board.spice
 vevent event 0 0
-vtest test_drive 0 1.65
+vtest test_drive vdd {1.65-vdd}
 * Open channel under the same instance names as the closed one, for the holds
 .subckt bench_open vdd vss in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon
 + amp_out csa_out s1a s1 s2a shaper_out
@@ -13,6 +13,10 @@ xchannel vdd vss in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon
 + amp_out csa_out s1a s1 s2a shaper_out rowcharge_open
 .ends
 xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon amp_out csa_out s1a s1 s2a shaper_out bench_open
+
+* Shaper loops closed
+vclose_s1 s1a s1 0
+vclose_s2 s2a shaper_out 0
 .include build/nodeset/channel_open.spice
 .include benches/hold.spice
 
