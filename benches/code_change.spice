@@ -6,7 +6,7 @@ code_change: whole channel at 1 nA dark current DC with noise off; the trim pins
 .include spice/rowcharge.spice
 .include benches/board.spice
 vevent event 0 0
-vtest test_drive 0 1.65
+vtest test_drive vdd {1.65-vdd}
 xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon rowcharge
 .include build/nodeset/channel.spice
 .include benches/hold.spice

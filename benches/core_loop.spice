@@ -61,7 +61,7 @@ vvref_sh vref_sh_feed 0 {nodeset_vref_sh}
 vmon_en mon_en_drive 0 0
 rmon_en mon_en_drive mon_en 1k
 cmon mon 0 10p
-vtest test_drive 0 1.65
+vtest test_drive vdd {1.65-vdd}
 rtest test_drive test 50
 vevent event 0 0
 xdetector in event detector

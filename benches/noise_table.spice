@@ -5,7 +5,7 @@ noise_table: .noise at SHAPER_OUT with every device's contribution (device noise
 .include spice/rowcharge.spice
 .include benches/board.spice
 vevent event 0 dc 0 ac 1 pwl(0 0 10u 0 10.001u {charge/tcoll*1e6} {10u+tcoll} {charge/tcoll*1e6} {10.001u+tcoll} 0)
-vtest test_drive 0 1.65
+vtest test_drive vdd {1.65-vdd}
 xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon rowcharge
 .include build/nodeset/channel.spice
 .include benches/hold.spice

@@ -5,7 +5,7 @@ power: quiescent power from VDD including IREF, channel at rest with MON_EN low,
 .include spice/rowcharge.spice
 .include benches/board.spice
 vevent event 0 0
-vtest test_drive 0 1.65
+vtest test_drive vdd {1.65-vdd}
 xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon rowcharge
 .include build/nodeset/channel.spice
 .include benches/hold.spice

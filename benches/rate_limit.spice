@@ -4,7 +4,7 @@ rate_limit: whole channel at 3 pF and 1 nA dark current DC, noise off; 15 fC eve
 .include benches/detector.spice
 .include spice/rowcharge.spice
 .include benches/board.spice
-vtest test_drive 0 1.65
+vtest test_drive vdd {1.65-vdd}
 xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon rowcharge
 .include build/nodeset/channel.spice
 .include benches/hold.spice

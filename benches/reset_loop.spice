@@ -5,7 +5,7 @@ reset_loop: CSA_OUT for 300 us after a 15 fC event from the detector (100 ns col
 .include spice/rowcharge.spice
 .include benches/board.spice
 vevent event 0 pwl(0 0 10u 0 10.001u {charge/tcoll*1e6} {10u+tcoll} {charge/tcoll*1e6} {10.001u+tcoll} 0)
-vtest test_drive 0 1.65
+vtest test_drive vdd {1.65-vdd}
 xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon rowcharge
 .include build/nodeset/channel.spice
 .include benches/hold.spice

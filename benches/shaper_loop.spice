@@ -5,7 +5,7 @@ shaper_loop: loop gain of each shaper stage by Tian's two injections at its ampl
 .include spice/rowcharge.spice
 .include benches/board.spice
 vevent event 0 0
-vtest test_drive 0 1.65
+vtest test_drive vdd {1.65-vdd}
 * Open channel under the same instance names as the closed one, for the holds
 .subckt bench_open vdd vss in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon
 + amp_out csa_out s1a s1 s2a shaper_out

@@ -8,7 +8,7 @@ model channel: whole channel with 3 fC at 5 us and 15 fC at 25 us from the detec
 * V(EVENT) is the detector current in uA, so its AC unit is 1 uA at IN
 vevent event 0 dc 0 ac 1 pwl(0 0 5u 0 5.001u {3f/tcoll*1e6} {5u+tcoll} {3f/tcoll*1e6} {5.001u+tcoll} 0
 + 25u 0 25.001u {15f/tcoll*1e6} {25u+tcoll} {15f/tcoll*1e6} {25.001u+tcoll} 0)
-vtest test_drive 0 1.65
+vtest test_drive vdd {1.65-vdd}
 xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon rowcharge
 .include build/nodeset/channel.spice
 .include benches/hold.spice

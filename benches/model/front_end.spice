@@ -42,7 +42,7 @@ rhit HIT VSS 1meg
 vevent event 0 pwl(0 0 3u 0 3.001u {1f/tcoll*1e6} {3u+tcoll} {1f/tcoll*1e6} {3.001u+tcoll} 0
 + 21u 0 21.001u {3f/tcoll*1e6} {21u+tcoll} {3f/tcoll*1e6} {21.001u+tcoll} 0
 + 39u 0 39.001u {15f/tcoll*1e6} {39u+tcoll} {15f/tcoll*1e6} {39.001u+tcoll} 0)
-vtest test_drive 0 1.65
+vtest test_drive vdd {1.65-vdd}
 xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon front_end
 
 * The channel's starting values without the nodes of the shaper and discriminator,
