@@ -212,6 +212,27 @@ Channel train limited by its noise draws
    step there. The train now holds each draw for 50 ns (its density stays 2q Idark
    within 1 % to 1 MHz) and runs in 3.5 minutes with the same figures.
 
+Event train with one frozen noise draw
+   With each draw held 50 ns under a 20 ns maximum step, ngspice's trrandom kept its
+   first draw for the whole train, so the quiet baseline of SHAPER_OUT at ss_hot carried
+   0.09 to 0.17 mV rms where the dark current's 94.6 e give 0.54 mV, and HIT was counted
+   against a DC offset. A half-integer ratio of hold to step freezes the draw, a whole
+   ratio does not. The train now holds each draw for 40 ns, and the bench compares the
+   rms of six quiet windows of the train (a straight line taken out of each) with the
+   rms that .noise gives for the shot-noise resistor alone in the same run, and fails
+   beyond 30 %. At ss_hot the train shows 0.503 mV against 0.545 mV, with no hit error
+   (`signoff sim signoff/rowcharge.toml channel --corner ss_hot`, 2026-12-24).
+
+CSA loop bench with the shaper's loops open
+   The CSA loop bench brought the shaper's op-amp outputs out apart from their feedback
+   nodes and never joined them, so both op-amps ran open loop, railed at DC, and PZ_OUT
+   was no virtual ground for Cd. At ss_cold the first operating point then failed gmin
+   and source stepping and came from ngspice's transient fallback, which signoff noted
+   in every run. The deck now closes both loops as the core bench does. The first op
+   converges by true gmin stepping with no fallback, and the phase margin at ss_cold is
+   67.8, 84.6 and 87.9 degrees at 0, 5 and 10 pF against 65.7, 86.2 and 89.0 before
+   (`signoff sim signoff/rowcharge.toml csa_loop --corner ss_cold`, 2026-12-24).
+
 Model fitted against the wrong figures
    The model's first shaper fit used the complex response to three poles and traded
    the amplifiers' lag for gain, which gave peak errors of -2.8 to -14 %; the fit now

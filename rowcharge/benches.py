@@ -147,7 +147,7 @@ def power(folder):
     return {}
 
 
-BENCHES = {"power": power, "enc": enc, "linearity": linearity, "csa_loop": csa_loop, "core_loop": csa_loop,
+BENCHES = {"power": power, "linearity": linearity, "csa_loop": csa_loop, "core_loop": csa_loop,
            "shaper_loop": shaper_loop, "reset_loop": reset_loop, "channel": channel,
            "supply": supply}
 

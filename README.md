@@ -201,7 +201,7 @@ title line says what it drives, what it measures and which noise is on.
 
 | Bench | Deck | Figures |
 |---|---|---|
-| enc | `benches/enc.spice` | enc_e from .noise over the peak per electron of a 2 fC transient (an estimate) |
+| enc | `benches/enc.py` | code and tau_us from one decay at code 12 and the neighbouring codes that bracket 10 us, then enc_e from .noise over the peak per electron of a 2 fC transient at that code (an estimate), peaking_ns, and every noise group |
 | trim | `benches/trim.py` | tau_us after the search, tau_untrimmed_us at code 12 |
 | baseline | `benches/baseline.py` | shift_mv of SHAPER_OUT for 1 to 5 nA against 0 nA |
 | linearity | `benches/linearity.spice` | error_pct from 1 to 15 fC |
@@ -209,7 +209,7 @@ title line says what it drives, what it measures and which noise is on.
 | shaper_loop | `benches/shaper_loop.spice` | pm_min_deg over both stages |
 | reset_loop | `benches/reset_loop.spice` | undershoot_pct within 300 us of 15 fC |
 | power | `benches/power.spice` | power_mw from VDD with IREF, from a transient |
-| channel | `benches/channel.spice` | peaking_ns and hit_errors over the event train with noise on |
+| channel | `benches/channel.spice` | peaking_ns and hit_errors over the event train with noise on, and train_noise_mv beside shot_noise_mv, the quiet baseline's rms against .noise of the shot noise alone (the bench fails beyond 30 %) |
 | decay | `benches/trim.py --code 12` | tau_untrimmed_us at code 12 alone, for the 30-sample spread |
 | dac_step | `benches/dac_step.spice` | msb_step_units, the DAC's step from code 15 to 16 in unit currents |
 | supply | `benches/supply.spice` | vss_return_e_per_mv and vdd_return_e_per_mv after a 10 mV VDD step through the package |
