@@ -4,7 +4,8 @@ Design review
 The plan of the channel was reviewed before design by reviewers who saw only the
 requirements and the plan, and who worked concrete cases through it. A second reading
 of the plan added the cases S1 to S3, and a review of the first landing, run at the
-corners on the schematic, added L1 to L8. Each row gives the failing case, its severity,
+corners on the schematic, added L1 to L8, and a review of the second landing (drawn core,
+model and datasheet) added N1 to N10. Each row gives the failing case, its severity,
 the fix that the design carries, and the test or run that covers it. A row whose test
 is not built yet says so, and the item stands in ``signoff/pending``.
 
@@ -204,3 +205,82 @@ is not built yet says so, and the item stands in ``signoff/pending``.
        README says so.
      - ``tests/test_trim.py`` (search lands on the best code, takes the nearer of the
        two).
+   * - N1
+     - The event train held each shot-noise draw 50 ns under a 20 ns maximum step, and
+       ngspice's trrandom then kept one draw for the whole run, so the quiet baseline at
+       ss_hot carried 0.09 to 0.17 mV rms where 0.54 mV is due, and HIT was counted
+       against a DC offset.
+     - Serious
+     - The draw is held 40 ns, a whole multiple of the step. The bench compares the rms
+       of the train's quiet windows with the rms that .noise gives for the shot noise
+       alone in the same run, and fails beyond 30 %.
+     - Row hit_count (bench channel, printing train_noise_mv beside shot_noise_mv);
+       ``tests/test_benches.py`` with a frozen, a halved and a doubled noise.
+   * - N2
+     - A 10 mV VDD step read as 822 to 943 e per mV with the detector returned to VDD,
+       because VREF and VREF_SH were made towards VSS and the shaper's C2 and C4 and the
+       CSA's HIGHZ capacitor returned to VSS.
+     - Serious
+     - VDD is the signal ground: the references are an IREF copy drawn through the rppd
+       string from VDD with their filters returned to VDD, every signal-node capacitor
+       returns to VDD, and VTH and TEST are applied relative to VDD.
+     - Bench supply at every corner (rows supply_vdd_return, supply_vss_return and
+       supply_vss_step, printed).
+   * - N3
+     - The ENC was taken at code 12, but ss_hot trims to code 20, where the landed
+       channel gives 225.7 e, beyond the 220 e stretch.
+     - Serious
+     - The enc bench predicts the trimmed code from one decay at code 12, measures the
+       codes that bracket 10 us, takes the nearer, and runs .noise there. The noise
+       table is taken from the same runs.
+     - Rows enc and enc_stretch (bench enc prints code and tau_us);
+       ``tests/test_trim.py`` (trim_from_nominal); ``make noise-table``.
+   * - N4
+     - A third of the noise power came from groups that the architecture does not force
+       (CSA devices other than the input device, references and bias, shaper op-amps and
+       stage 2's resistors, the DAC).
+     - Serious
+     - Each group brought towards its budget at ss_hot at the trimmed code (see the
+       design notes and the datasheet's section "Noise").
+     - The noise groups that the enc bench prints at every corner; ``make noise-table``.
+   * - N5
+     - The channel peaks at 745 to 1405 ns over the corners, so the ENC row's 1 us holds
+       only at tt.
+     - Moderate
+     - A peaking-time tune PK[3:0] with the monitor select MON_SEL. Not built yet; it is
+       the next piece of work and stands in ``signoff/pending``.
+     - Not built yet.
+   * - N6
+     - The reset's noise floor falls only with Ik, and a mode change must not dump charge
+       into IN or PZ_OUT.
+     - Moderate
+     - A low-noise mode LN (Cf 50 fF, Cd 500 fF, half the Ik) with break-before-make
+       switches on CSA_OUT and PZ_OUT. Not built yet; it is the next piece of work and
+       stands in ``signoff/pending``.
+     - Not built yet.
+   * - N7
+     - Five of the seven leaves are not drawn and there is no top cell.
+     - Moderate
+     - The bias, DAC, shaper, discriminator and monitor drawn by Magic scripts, a top cell
+       with its pins and a LEF. Not built yet; it follows the modes and stands in
+       ``signoff/pending``.
+     - Not built yet.
+   * - N8
+     - The kit's standard cells run at 1.2 V with no level shifter, while the macro's
+       digital pins are 3.3 V.
+     - Moderate
+     - The pixel's logic gets its own 1.2 V supply and level shifters of the project's
+       own. Beyond the specification, after the drawn channel.
+     - Not built yet.
+   * - N9
+     - One CSA loop operating point at ss_cold came from ngspice's transient fallback.
+     - Minor
+     - The CSA loop bench had left the shaper's loops open, so its op-amps railed; the
+       deck now closes them.
+     - Bench csa_loop at ss_cold, whose log shows no fallback.
+   * - N10
+     - Product code and bench machinery share one package.
+     - Minor
+     - The trim, the tune and the model stay in rowcharge/, the rest moves beside the
+       benches. Not done yet; it goes with the modes.
+     - Not built yet.
