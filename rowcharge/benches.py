@@ -24,8 +24,9 @@ CHANNEL_EVENTS += [(150 + 20 * k, 15.0) for k in range(10)] + [(350, 1.5)]
 CHANNEL_THRESHOLD_FC = 0.8
 HIT_WINDOW = 3e-6
 
-# The supply bench's VDD step
+# The supply bench's step and its runs (file label, figure name)
 SUPPLY_STEP_MV = 10.0
+SUPPLY_RUNS = {"vss": "vss_return", "vdd": "vdd_return", "vss_step": "vss_step"}
 
 
 def check_operating_point(folder):
@@ -105,16 +106,17 @@ def channel(folder):
 
 
 def supply(folder):
-    """Charge read at SHAPER_OUT per mV of supply step, for each return of the detector
-    capacitance; the gain comes from the 2 fC pulse before the step."""
+    """Charge read at SHAPER_OUT per mV of each supply step, signed so that a step that
+    reads as a photon's charge is positive; each run's gain comes from its own 2 fC
+    pulse before the step."""
     figures = {}
-    for label in ("vss", "vdd"):
+    for label, name in SUPPLY_RUNS.items():
         t, v = read_trace(folder / f"supply_{label}.txt")
         height, _, _ = measure.pulse_peak(t, v, 2e-6, 5e-6, 12e-6)
         excursion = measure.largest_excursion(t, v, 17e-6, 20e-6, 30e-6)
         charge = excursion / (height / 2e-15)
-        figures[f"{label}_return_e_per_mv"] = abs(charge) / ELECTRON / SUPPLY_STEP_MV
-        figures[f"{label}_return_shaper_mv"] = excursion * 1e3
+        figures[f"{name}_e_per_mv"] = charge / ELECTRON / SUPPLY_STEP_MV
+        figures[f"{name}_shaper_mv"] = excursion * 1e3
     return figures
 
 

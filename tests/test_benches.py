@@ -62,3 +62,76 @@ def test_channel_refuses_flat_hit(tmp_path):
     np.savetxt(tmp_path / "channel_train.txt", np.column_stack([t, np.zeros(t.size)]))
     with pytest.raises(MeasureError):
         benches.channel(tmp_path)
+
+
+def write_supply_run(folder, label, gain_mv_per_fc, step_lobes):
+    """A 2 fC pulse at 5 us and, from 20 us, the given (time, height in V) lobes."""
+    t = np.arange(0, 30e-6, 10e-9)
+    v = 1.4 + 2 * gain_mv_per_fc * 1e-3 * np.exp(-((t - 6e-6) / 0.6e-6) ** 2)
+    for centre, height in step_lobes:
+        v += height * np.exp(-((t - centre) / 0.5e-6) ** 2)
+    np.savetxt(folder / f"supply_{label}.txt", np.column_stack([t, v]))
+
+
+def write_supply_folder(folder, vss=((21e-6, 0.04),), vdd=((21e-6, 2e-3),), vss_step=((21e-6, -1e-3),)):
+    for label, lobes in (("vss", vss), ("vdd", vdd), ("vss_step", vss_step)):
+        write_supply_run(folder, label, 40.0, lobes)
+
+
+def test_supply_reads_known_charge(tmp_path):
+    # 2 mV at 40 mV/fC is 0.05 fC, 312.1 e, over the 10 mV step
+    write_supply_folder(tmp_path)
+    figures = benches.supply(tmp_path)
+    assert figures["vdd_return_e_per_mv"] == pytest.approx(31.21, rel=0.01)
+    assert figures["vss_return_e_per_mv"] == pytest.approx(624.2, rel=0.01)
+    assert figures["vss_step_e_per_mv"] == pytest.approx(-15.60, rel=0.01)
+    assert figures["vdd_return_shaper_mv"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_supply_takes_each_run_gain(tmp_path):
+    write_supply_folder(tmp_path)
+    write_supply_run(tmp_path, "vdd", 20.0, ((21e-6, 2e-3),))
+    assert benches.supply(tmp_path)["vdd_return_e_per_mv"] == pytest.approx(62.42, rel=0.01)
+
+
+@pytest.mark.parametrize("lobes, expected", [
+    (((21e-6, 2e-3), (24e-6, -3e-3)), -46.82),
+    (((21e-6, -3e-3), (24e-6, 2e-3)), -46.82),
+    (((21e-6, 3e-3), (24e-6, -2e-3)), 46.82),
+    (((21e-6, -2e-3), (24e-6, 3e-3)), 46.82),
+])
+def test_supply_keeps_the_larger_lobe_with_its_sign(tmp_path, lobes, expected):
+    write_supply_folder(tmp_path, vdd=lobes)
+    assert benches.supply(tmp_path)["vdd_return_e_per_mv"] == pytest.approx(expected, rel=0.01)
+
+
+def test_supply_refuses_a_missing_run(tmp_path):
+    write_supply_folder(tmp_path)
+    (tmp_path / "supply_vss_step.txt").unlink()
+    with pytest.raises(WaveformError):
+        benches.supply(tmp_path)
+
+
+@pytest.mark.parametrize("text", ["", "0 1.4\n", "0 1.4\n1e-8 nan\n", "0 1.4\n1e-8 volts\n", "0 1.4 2\n1e-8 1.4 2\n"])
+def test_supply_refuses_a_garbled_run(tmp_path, text):
+    write_supply_folder(tmp_path)
+    (tmp_path / "supply_vdd.txt").write_text(text)
+    with pytest.raises(WaveformError):
+        benches.supply(tmp_path)
+
+
+def test_supply_refuses_a_run_without_its_pulse(tmp_path):
+    write_supply_folder(tmp_path)
+    t = np.arange(0, 30e-6, 10e-9)
+    np.savetxt(tmp_path / "supply_vss_step.txt", np.column_stack([t, np.full(t.size, 1.4)]))
+    with pytest.raises(MeasureError):
+        benches.supply(tmp_path)
+
+
+def test_supply_refuses_a_run_that_stops_before_the_step(tmp_path):
+    write_supply_folder(tmp_path)
+    t = np.arange(0, 19e-6, 10e-9)
+    v = 1.4 + 0.08 * np.exp(-((t - 6e-6) / 0.6e-6) ** 2)
+    np.savetxt(tmp_path / "supply_vdd.txt", np.column_stack([t, v]))
+    with pytest.raises(MeasureError):
+        benches.supply(tmp_path)
