@@ -1,4 +1,4 @@
-supply: charge read at SHAPER_OUT after a 10 mV step with a 20 ns edge through the package, of VDD with the detector capacitance returned to VSS, then to VDD, and of VSS with it returned to VDD, TEST and VTH driven from VDD, 1 nA dark current DC, noise off
+supply: charge read at SHAPER_OUT against VTH after a 10 mV step with a 20 ns edge through the package, of VDD with the detector capacitance returned to VSS, then to VDD, and of VSS with it returned to VDD, TEST and VTH driven from VDD, 1 nA dark current DC, noise off
 .param cdet=0 cdet_supply=3p vss_return=1 idark=1n tcoll=100n shot_noise=0 noise_current=1n noise_step=10n noise_resistor=0
 .param code=12 vth=2.5 mon_en=0 charge=2f
 .include benches/detector.spice
@@ -18,29 +18,31 @@ cdet_vdd in vdd {cdet_supply*(1-vss_return)}
 
 .control
 set num_threads=1
+* SHAPER_OUT is read against VTH, as the discriminator reads it, because VTH and the
+* shaper's baseline both follow VDD
 * Operating point from the nearest corner's starting values
 set probe_node = xdut.csa_out
 .include benches/op_probe.control
 
 * Step VDD with the detector returned to VSS
 reset
-save xdut.shaper_out
+save xdut.shaper_out vth
 tran 10n 30u
-wrdata supply_vss.txt v(xdut.shaper_out)
+wrdata supply_vss.txt v(xdut.shaper_out)-v(vth)
 
 * Step VDD with the detector returned to VDD
 alterparam vss_return = 0
 reset
-save xdut.shaper_out
+save xdut.shaper_out vth
 tran 10n 30u
-wrdata supply_vdd.txt v(xdut.shaper_out)
+wrdata supply_vdd.txt v(xdut.shaper_out)-v(vth)
 
 * Step VSS with the detector returned to VDD
 alterparam vdd_step = 0
 alterparam vss_step = 0.01
 reset
-save xdut.shaper_out
+save xdut.shaper_out vth
 tran 10n 30u
-wrdata supply_vss_step.txt v(xdut.shaper_out)
+wrdata supply_vss_step.txt v(xdut.shaper_out)-v(vth)
 .endc
 .end

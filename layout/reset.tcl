@@ -257,8 +257,9 @@ foreach net [array names uses] {
 }
 
 # Order the channel tracks
-# IN runs between two VSS tracks with a free track on each side. PZ_OUT takes the top
-# track above VDD, away from the high-impedance mirror gates.
+# IN runs between two VDD tracks with a free track on each side, because VDD is the
+# signal ground and IN follows it. PZ_OUT takes the top track above VDD, away from the
+# high-impedance mirror gates.
 foreach row $row_order {
     set nets {}
     foreach item $rows($row) {
@@ -268,7 +269,7 @@ foreach row $row_order {
     }
     set front {}
     set back {}
-    if {"IN" in $nets} { set front {VSS - IN - VSS_SHIELD} }
+    if {"IN" in $nets} { set front {VDD - IN - VDD_SHIELD} }
     if {"PZ_OUT" in $nets} { set back {VDD PZ_OUT} }
     set rest {}
     foreach net $nets { if {$net ni $front && $net ni $back} { lappend rest $net } }
@@ -279,12 +280,12 @@ foreach row $row_order {
 # Assign the trunks
 # A net gets a Metal3 trunk left of the rows when it leaves its channel or is a port.
 set ports {IN TEST CSA_OUT VREF PZ_OUT IK VDD VSS}
-set trunk_order {S VDD}
+set trunk_order {S VSS}
 foreach net [lsort [array names channels_of]] {
-    if {$net in {S VDD PZ_OUT TEST CSA_OUT VSS IN VSS_SHIELD}} { continue }
+    if {$net in {S VSS PZ_OUT TEST CSA_OUT VDD IN VDD_SHIELD}} { continue }
     if {[llength $channels_of($net)] > 1 || $net in $ports} { lappend trunk_order $net }
 }
-lappend trunk_order PZ_OUT TEST CSA_OUT VSS IN VSS_SHIELD
+lappend trunk_order PZ_OUT TEST CSA_OUT VDD IN VDD_SHIELD
 set x 0.5
 foreach net $trunk_order {
     if {$net eq "IN"} { set x [expr {$x + 0.6}] }
@@ -301,7 +302,7 @@ proc trunk_reach {net y} {
 
 # Place the capacitor array
 # Cf1, Cinj and Cf2 run down the centre column of the 7 x 7 array, Cd fills a two-column
-# block either side, and the dummies have both plates on VSS.
+# block either side, and the dummies have both plates on VDD, under the IN route.
 set cap_x [expr {$rows_x + 2.0}]
 set cap_y 8.0
 for {set i 0} {$i < 7} {incr i} {
@@ -406,7 +407,7 @@ rect metal7 [expr {$cx(3) - 1.0}] [expr {$cy(4) - 1.0}] [expr {$cx(3) + 1.0}] [e
 rect metal7 [expr {$trunk_x(IN) - 1.0}] [expr {$y_in - 1.0}] [expr {$cx(3) + 1.0}] [expr {$y_in + 1.0}]
 drop_tm2 $trunk_x(IN) $y_in
 trunk_reach IN $y_in
-trunk_reach VSS_SHIELD $y_in
+trunk_reach VDD_SHIELD $y_in
 
 # Route the Cd bottom plates to PZ_OUT
 set y_pz [expr {($cy(4) + $cy(5)) / 2.0}]
@@ -436,10 +437,10 @@ via3_at $trunk_x(TEST) $y_test
 trunk_reach TEST [expr {$y_test - 1.0}]
 trunk_reach TEST [expr {$y_test + 1.0}]
 
-# Tie the dummy ring to VSS
-rect metal5 [expr {$trunk_x(VSS) - 0.31}] [expr {$cy(0) - 0.31}] [expr {$cx(0) - 3.185}] [expr {$cy(0) + 0.31}]
-drop_m5 $trunk_x(VSS) $cy(0)
-trunk_reach VSS $cy(0)
+# Tie the dummy ring to VDD
+rect metal5 [expr {$trunk_x(VDD) - 0.31}] [expr {$cy(0) - 0.31}] [expr {$cx(0) - 3.185}] [expr {$cy(0) + 0.31}]
+drop_m5 $trunk_x(VDD) $cy(0)
+trunk_reach VDD $cy(0)
 
 # Place C_LC and route its plates
 # The generator stops at 30 um unless told otherwise; the kit's rules allow this size.
@@ -574,7 +575,7 @@ foreach row $row_order {
     foreach net $channel($row) {
         if {$net eq "-"} { continue }
         set ty $track($row,$net)
-        if {$net eq "VSS_SHIELD"} {
+        if {$net eq "VDD_SHIELD" || ![info exists riser($row,$net)]} {
             set xs $riser($row,IN)
         } else {
             set xs $riser($row,$net)
@@ -584,23 +585,39 @@ foreach row $row_order {
             set x_start [expr {$trunk_x($net) - 0.2}]
             via3_at $trunk_x($net) $ty
             trunk_reach $net $ty
-            if {$net eq "VSS" && [info exists trunk_lo(VSS_SHIELD)]} {
-                via3_at $trunk_x(VSS_SHIELD) $ty
-                trunk_reach VSS_SHIELD $ty
+            if {$net eq "VDD" && [info exists trunk_lo(VDD_SHIELD)]} {
+                via3_at $trunk_x(VDD_SHIELD) $ty
+                trunk_reach VDD_SHIELD $ty
             }
         } else {
             set x_start [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
         }
-        if {$net eq "VSS_SHIELD"} {
-            set x_start [expr {$trunk_x(VSS) - 0.2}]
-            via3_at $trunk_x(VSS) $ty
-            via3_at $trunk_x(VSS_SHIELD) $ty
+        if {$net eq "VDD_SHIELD"} {
+            set x_start [expr {$trunk_x(VDD) - 0.2}]
+            via3_at $trunk_x(VDD) $ty
+            via3_at $trunk_x(VDD_SHIELD) $ty
             set x_end [expr {$x_end + 1.0}]
         }
         rect metal4 $x_start [expr {$ty - 0.15}] $x_end [expr {$ty + 0.15}]
+        set track_end($row,$net) $x_end
+    }
+
+    # Lay a VDD plane on Metal2 under the IN tracks and their shields
+    if {"IN" in $channel($row)} {
+        set plane_y0 [expr {$track($row,VDD) - 0.15}]
+        set plane_y1 [expr {$track($row,VDD_SHIELD) + 0.15}]
+        rect metal2 [expr {$trunk_x(VDD) - 0.5}] $plane_y0 $track_end($row,VDD_SHIELD) $plane_y1
+        via2_at $trunk_x(VDD) $track($row,VDD)
+        trunk_reach VDD $track($row,VDD)
     }
     set y $top_y
 }
+
+# Lay a VDD plane on Metal2 under the IN trunk and its shields
+trunk_reach VDD $y_in
+rect metal2 [expr {$trunk_x(VDD) - 0.5}] [expr {$trunk_lo(IN) - 1.0}] [expr {$trunk_x(VDD_SHIELD) + 0.5}] [expr {$trunk_hi(IN) + 0.3}]
+via2_at $trunk_x(VDD) $y_in
+via2_at $trunk_x(VDD) $trunk_hi(IN)
 
 # Draw the trunks and port labels
 foreach net $trunk_order {
