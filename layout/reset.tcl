@@ -79,9 +79,9 @@ proc add {row name kind w l left gate right} {
     lappend rows($row) [list $name $kind $w $l $left $gate $right]
 }
 
-proc dummy {row kind w} {
+proc dummy {row kind w {net ""}} {
     global dummies
-    if {$kind eq "n"} { set net VSS } else { set net VDD }
+    if {$net eq ""} { if {$kind eq "n"} { set net VSS } else { set net VDD } }
     add $row DUMMY[incr dummies] $kind $w 10 $net $net $net
 }
 
@@ -172,9 +172,10 @@ chain mirror MA p 0.3 2 R NA VSS
 
 # Interdigitate the pair and replica over two rows
 # M1 and M2 are placed one above the other next to the left dummies, so IN stays short.
+# The dummy beside M1 is tied to VDD, so that IN's drain faces the signal ground.
 foreach {row pair first second} {pair_a M1 MQ MP pair_b M2 MP MQ} {
     row $row n
-    dummy $row n 2
+    dummy $row n 2 [expr {$pair eq "M1" ? "VDD" : "VSS"}]
     set order [list $pair]
     for {set i 0} {$i < $count(MP)} {incr i} { lappend order [expr {$i % 2 ? $second : $first}] }
     foreach unit $order {
@@ -408,6 +409,9 @@ rect metal7 [expr {$trunk_x(IN) - 1.0}] [expr {$y_in - 1.0}] [expr {$cx(3) + 1.0
 drop_tm2 $trunk_x(IN) $y_in
 trunk_reach IN $y_in
 trunk_reach VDD_SHIELD $y_in
+
+# Lay Metal5 under the IN route above the array, joined to the dummy ring's bottom plates
+rect metal5 [expr {$trunk_x(VDD_SHIELD) + 1.0}] $cap_top [expr {$cx(3) + 1.5}] [expr {$y_in + 1.5}]
 
 # Route the Cd bottom plates to PZ_OUT
 set y_pz [expr {($cy(4) + $cy(5)) / 2.0}]

@@ -25,15 +25,17 @@ xshaper PZ_OUT S1A S1 S2A SHAPER_OUT VREF_SH IB_SH VDD VSS shaper
 xdiscriminator SHAPER_OUT VTH HIT IB_DISC VDD VSS discriminator
 
 * Estimated wire loads of the routes to blocks not drawn yet. IN lies inside the drawn
-* core and has none; CSA_OUT keeps its load for the route to the monitor.
-cwire_csa_out CSA_OUT VSS 40f
-cwire_pz_out PZ_OUT VSS 20f
-cwire_s1 S1 VSS 20f
-cwire_shaper_out SHAPER_OUT VSS 25f
+* core and has none; CSA_OUT keeps its load for the route to the monitor. The analog
+* routes run over the VDD-tied plane, so their loads return to VDD, the signal ground.
+* HIT's route stays off the plane and returns to VSS, to keep its edges out of VDD.
+cwire_csa_out CSA_OUT VDD 40f
+cwire_pz_out PZ_OUT VDD 20f
+cwire_s1 S1 VDD 20f
+cwire_shaper_out SHAPER_OUT VDD 25f
 cwire_hit HIT VSS 10f
-cwire_vth VTH VSS 10f
-cwire_ik IK VSS 20f
-cwire_vref VREF VSS 30f
-cwire_vref_sh VREF_SH VSS 30f
+cwire_vth VTH VDD 10f
+cwire_ik IK VDD 20f
+cwire_vref VREF VDD 30f
+cwire_vref_sh VREF_SH VDD 30f
 
 .ends
