@@ -250,3 +250,86 @@ Burst saturates the CSA
    At Ik = 0.7 nA the pair can return at most Ik/2, 7 fC in 20 us, while every event of
    the burst brings 15 fC, so CSA_OUT would climb by about 8 fC an event. Cf was raised
    to 100 fF and Ik to about 1.4 nA, with Cd = 1 pF and the replica scaled alike.
+
+Supply rejection
+----------------
+
+VDD is the signal ground of the channel. The input device's source is VDD, so IN
+follows VDD, and every reference, filter capacitor, wire load and threshold that the
+signal meets must follow VDD as well. The supply bench steps VDD by 10 mV with a 20 ns
+edge through the package (2 nH into 1 nF with 1 Ohm), first with the detector
+capacitance returned to VSS and then with it returned to VDD, and then steps the
+channel's VSS by 10 mV through a package of its own, with the detector returned to
+VDD. It reads SHAPER_OUT against VTH, as the discriminator does, and turns the largest
+excursion within 10 us into charge with the gain of a 2 fC pulse in the same run. A
+positive figure reads like a photon. Once everything follows VDD, the VDD step with the
+detector on VDD and the VSS step give the same magnitude with opposite signs, because
+both only change VDD minus VSS.
+
+The paths were found one at a time at tt, each with one run of the supply bench in a
+copy of the deck in which only the named capacitance or bias was moved to VDD. VREF
+and VREF_SH were made to follow VDD there by returning their rppd string and filter
+capacitors to VDD. The figure is the change of the VDD step with the detector on VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Run
+     - e/mV at tt
+   * - VREF and VREF_SH made towards VSS, so that the reset reads Cf dV as charge
+     - references follow VDD
+     - 485
+   * - Shaper C2 (mid2) and C4 (SHAPER_OUT) returned to VSS
+     - both to VDD, references following
+     - 129
+   * - CSA HIGHZ capacitor returned to VSS
+     - to VDD
+     - under 10
+   * - IN's wiring to VSS in the reset leaf, 15.3 fF drawn between VSS shields
+     - VDD shields, Metal2 VDD plane, capacitor dummies on VDD (5.5 fF left)
+     - 58
+   * - IN's remaining wiring to VSS, 8.0 fF in the CSA leaf and 5.5 fF in the reset leaf
+     - both moved to VDD in the extracted netlists
+     - 53
+   * - VREF divided by the pair and replica gates (about 0.3 pF to the substrate against
+       the 6.9 pF filter), so VREF moves 5 % less than VDD
+     - VREF and VREF_SH filters ten times larger
+     - 5
+   * - Estimated wire loads of the channel top
+     - all but HIT returned to VDD
+     - under 5
+   * - Shaper stage 2 lagging the VDD edge (SHAPER_OUT spikes for about 50 ns)
+     - read in every run above
+     - -79
+
+The resistor bodies of the shaper (R1, R2A, R2B, R3), the CSA's cascode bias capacitor
+on NC, the reference string's bodies and the detector capacitance itself were each
+moved in one run as well, and none changed the figure by more than 4 e/mV. The
+Krummenacher tail settles for several us after a step, because its source junctions
+and the tail sink's drain face the substrate, but tying the pair's bulks to the tail in
+one run changed the figure by under 3 e/mV.
+
+The estimated wire loads of the channel top return to VDD, because the routes of the
+top cell run over a VDD-tied plane, and every analog node that they load (CSA_OUT,
+PZ_OUT, S1, SHAPER_OUT, VREF, VREF_SH, VTH and the PMOS gate IK) follows VDD. HIT's load
+stays on VSS, because its route must stay off that plane to keep its edges out of the
+signal ground.
+
+In the reset leaf IN runs between VDD shields over a Metal2 plane tied to VDD, the
+capacitor array's dummies are tied to VDD, the dummy beside M1 is on VDD, and Metal5 on
+VDD lies under IN's route above the array. IN's wiring to VSS fell from 15.3 fF to
+4.6 fF and its wiring to VDD rose from 1.2 fF to 15.7 fF. MK and M4_4, the PMOS devices
+whose drains are on IN, sit in the VDD well already. M1, the pair device whose drain is
+IN, is an NMOS in the substrate and cannot be moved to a VDD well in this PDK.
+
+Supply step read against ground
+   The first figures read SHAPER_OUT against ground. Once the references followed VDD,
+   the shaper's baseline moved with VDD as it must, and that move alone read as
+   about 160 e/mV (10 mV at 39 mV/fC). The bench now reads SHAPER_OUT against VTH,
+   which is driven from a source referenced to VDD, as the application requires.
+
+Detector returned to VSS
+   With the detector's capacitance returned to VSS a VDD step puts Cdet dV into IN and
+   reads as about 19,500 e/mV at tt. Nothing in the channel can separate that charge
+   from a photon, so the detector's bias filter and guard must return to VDD.
