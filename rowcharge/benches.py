@@ -32,8 +32,9 @@ CHANNEL_QUIET_WINDOWS = [(20e-6, 30e-6), (42e-6, 60e-6), (72e-6, 90e-6), (102e-6
 # Largest relative difference between the train's noise and the figure from .noise
 NOISE_AGREEMENT = 0.30
 
-# The supply bench's VDD step
+# The supply bench's step and its runs (file label, figure name)
 SUPPLY_STEP_MV = 10.0
+SUPPLY_RUNS = {"vss": "vss_return", "vdd": "vdd_return", "vss_step": "vss_step"}
 
 
 def check_operating_point(folder):
@@ -129,16 +130,17 @@ def train_noise(t, shaper, frequency, density):
 
 
 def supply(folder):
-    """Charge read at SHAPER_OUT per mV of supply step, for each return of the detector
-    capacitance; the gain comes from the 2 fC pulse before the step."""
+    """Charge read at SHAPER_OUT per mV of each supply step, signed so that a step that
+    reads as a photon's charge is positive; each run's gain comes from its own 2 fC
+    pulse before the step."""
     figures = {}
-    for label in ("vss", "vdd"):
+    for label, name in SUPPLY_RUNS.items():
         t, v = read_trace(folder / f"supply_{label}.txt")
         height, _, _ = measure.pulse_peak(t, v, 2e-6, 5e-6, 12e-6)
         excursion = measure.largest_excursion(t, v, 17e-6, 20e-6, 30e-6)
         charge = excursion / (height / 2e-15)
-        figures[f"{label}_return_e_per_mv"] = abs(charge) / ELECTRON / SUPPLY_STEP_MV
-        figures[f"{label}_return_shaper_mv"] = excursion * 1e3
+        figures[f"{name}_e_per_mv"] = charge / ELECTRON / SUPPLY_STEP_MV
+        figures[f"{name}_shaper_mv"] = excursion * 1e3
     return figures
 
 
