@@ -282,7 +282,7 @@ DECK = """nodeset solve {step}: channel at {corner}, code 12, 1 nA dark current,
 .include {root}/spice/rowcharge.spice
 .include {root}/benches/board.spice
 vevent event 0 0
-vtest test_drive vdd {1.65-vdd}
+vtest test_drive vdd {{1.65-vdd}}
 xdut vdd 0 in test iref trim4 trim3 trim2 trim1 trim0 vth hit mon_en mon rowcharge
 {start}
 .include {root}/benches/hold.spice
