@@ -169,7 +169,8 @@ def schematic_match(nets, schematic):
 
 
 def reset_role(instance, nets, schematic):
-    if len(set(nets)) == 1:
+    # A dummy has its drain, gate and source on one net, whatever its body
+    if len(set(nets[:3])) == 1:
         return "dummy"
     if len(nets) != 4:
         raise NoiseTableError(f"reset {instance}: a noisy device that is not a transistor ({nets})")
@@ -186,7 +187,7 @@ def reset_role(instance, nets, schematic):
 
 
 def csa_role(instance, nets, schematic):
-    if len(set(nets)) == 1:
+    if len(set(nets[:3])) == 1:
         return "dummy"
     if len(nets) == 4 and "xm1" in schematic_match(nets, schematic):
         return "input"

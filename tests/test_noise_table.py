@@ -78,6 +78,7 @@ def test_reset_roles_from_the_schematic():
     assert noise_table.reset_role("xb", ["vdd", "ik", "pz_out", "vdd"], schematic) == "replica"
     assert noise_table.reset_role("xc", ["tail", "csa_out", "xd", "vss"], schematic) == "pair"
     assert noise_table.reset_role("xd", ["vss", "vss", "vss", "vss"], schematic) == "dummy"
+    assert noise_table.reset_role("xd", ["vdd", "vdd", "vdd", "vss"], schematic) == "dummy"
 
 
 def test_reset_device_without_a_schematic_twin_fails(run):
