@@ -94,6 +94,16 @@ DAC MSB step at 4.5 sigma
    estimated sigma of 0.25 units, so it could go negative at 4.5 sigma. Units of 1 um
    by 8 um give 0.133 units over 30 samples (mean 0.99), 0.39 units of margin.
 
+Ik mirror noise through the NREF fold
+   At ss_hot and code 20 the DAC and the Ik mirrors gave 23.1 e rms, of which MR2 gave
+   16.1 e, MR3 16.3 e and the DAC itself about 2 e. NREF sets the replica's tail of
+   10 Ik, half of which reaches PZ_OUT, while MZ balances it from IK, so the fold's own
+   noise is not cancelled. A capacitor on NREF alone does not help. With 10 pF the
+   group gave 16.7 e, because the capacitor filters the noise of MR1 and the DAC in the
+   tail but not in MZ, and MR1 rose from 2.7 e to 12.2 e. A fold at 10 Ik (MR2 of 40
+   units, MR3 of 10 units) with 8 pF from NREF to VSS keeps NREF's pole near 10 kHz,
+   as today, and gives 7.3 e. The reset schematic does not carry this fold yet.
+
 Shaper
 ------
 
@@ -108,6 +118,40 @@ Shaper noise at 91 e
    noise, and the output stage added wideband noise up to 300 MHz. A lower-impedance
    stage 2 (963 kOhm with 450 fF, a 97 k and 332 kOhm tee with 5.8 pF) and 860 fF on
    SHAPER_OUT bring the shaper alone to 51 e.
+
+Shaper noise at the trimmed code
+   At ss_hot and code 20 the op-amps gave 30.1 e rms and R2A, R2B and R3 another
+   30.1 e. Stage 2 now has a quarter of its resistance and four times its capacitance,
+   with the same time constants and gain, and its tee is split at 0.4 of its
+   resistance, which gives the least noise for one C2. The op-amp 1 noise sees a gain
+   of about 9 from Cd on PZ_OUT, so each input pair runs at 30 uA with L = 0.5 um, and
+   its gate adds little to Cd. In stage 2 the input pair's and the output stage's noise
+   is wideband, and falls with the Miller capacitance (9.7 pF) and the load on
+   SHAPER_OUT (7.8 pF) rather than with current. The op-amps now give 14.4 e and the
+   resistors 12.9 e, for 0.38 mW more at tt.
+
+Slewing at ff_cold with the larger output load
+   With 7.8 pF on SHAPER_OUT and 9.7 pF of Miller capacitance, a 15 fC pulse at
+   ff_cold draws about 45 uA from stage 2's output source, which carried 30 uA. The
+   output slewed, the peak came 130 ns early and 2.5 % high, and the linearity error
+   was 1.83 %. The source carries 50 uA, which gives 0.12 %.
+
+Signal capacitors returned to VSS
+   C2 on mid2 and C4 on SHAPER_OUT returned to VSS, so that a VDD step, which the
+   signal nodes follow, charged them. They now return to VDD, and the poly resistors
+   have their body on VDD for the VDD-tied well under them. The op-amps' NMOS loads and output devices keep their sources on
+   VSS, and the loops hold S1 and SHAPER_OUT against a VSS step within their
+   bandwidth. The estimated wire loads of PZ_OUT, S1 and SHAPER_OUT in the channel
+   still return to VSS.
+
+No operating point of the opened shaper at ff_cold
+   With 2 pF from IB_SH to VDD, which filtered the bias diode's noise (0.5 e), the
+   shaper loop bench at ff_cold found no operating point from its starting values.
+   Newton failed, gmin and source stepping failed, and the transient op left CSA_OUT
+   2.4 V off balance, while the closed channel solved at once. Taking out either that
+   capacitor or the added units of C2, CC2 and C4 made the first op converge in a few
+   seconds, so the failure is a marginal start rather than a fault of the circuit. The
+   capacitor was dropped, and the bench solves directly at every corner.
 
 Discriminator
 -------------

@@ -165,9 +165,6 @@ C {sg13g2_pr/cap_cmim.sym} 2350 80 0 0 {name=C4A model=cap_cmim w=51u l=51u m=1 
 C {lab_pin.sym} 2350 50 0 0 {name=l87 sig_type=std_logic lab=SHAPER_OUT}
 C {lab_pin.sym} 2350 110 0 0 {name=l88 sig_type=std_logic lab=VDD}
 T {two 3.9 pF units to VDD; the output stage noise scales as 1/C4} 2390 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -600 -300 0 0 {name=CB model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {lab_pin.sym} -600 -330 0 0 {name=l89 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} -600 -270 0 0 {name=l90 sig_type=std_logic lab=IB_SH}
 C {sg13g2_pr/cap_cmim.sym} 1450 220 0 0 {name=CC2B model=cap_cmim w=57u l=57u m=1 spiceprefix=X}
 C {lab_pin.sym} 1450 190 0 0 {name=l91 sig_type=std_logic lab=comp2}
 C {lab_pin.sym} 1450 250 0 0 {name=l92 sig_type=std_logic lab=S2A}
@@ -185,6 +182,5 @@ C {sg13g2_pr/cap_cmim.sym} 2350 220 0 0 {name=C4B model=cap_cmim w=51u l=51u m=1
 C {lab_pin.sym} 2350 190 0 0 {name=l99 sig_type=std_logic lab=SHAPER_OUT}
 C {lab_pin.sym} 2350 250 0 0 {name=l100 sig_type=std_logic lab=VDD}
 T {unit} 2390 200 0 0 0.2 0.2 {}
-T {2 pF to VDD filters M0 noise on every current-source gate} -560 -320 0 0 0.2 0.2 {}
 T {Poly resistors have their body on VDD, the signal ground, for the VDD-tied well under them.} -900 -620 0 0 0.2 0.2 {}
 T {R2A at 0.4 of the tee gives the least noise for one C2} 1800 -270 0 0 0.2 0.2 {}
