@@ -11,11 +11,11 @@ load reset
 set count(MP) 10
 set count(MQ) 10
 set count(MT) 10
-set count(MR3) 1
+set count(MR3) 10
 set count(M3) 8
 set count(MR4) 8
 set count(MR1) 4
-set count(MR2) 4
+set count(MR2) 40
 set count(MR5) 4
 set count(MK) 2
 set count(MH1) 2
@@ -467,6 +467,31 @@ rect metal5 [expr {$x_vdd - 0.31}] [expr {$y_island - 0.31}] [expr {$x_vdd + 0.3
 rect metal5 [expr {$trunk_x(VDD) - 0.31}] [expr {$y_vdd - 0.31}] [expr {$x_vdd + 0.31}] [expr {$y_vdd + 0.31}]
 drop_m5 $trunk_x(VDD) $y_vdd
 trunk_reach VDD $y_vdd
+
+# Place C_N right of C_LC and route its plates
+# Both plates reach their trunks on Metal4 below the first row, NREF on the bottom plate
+# and VSS on the top plate, so that the top plate shields NREF.
+set cn_x [expr {$clc_x + 64.4 + 4.0}]
+puts "reset: placing CN"
+gen CN cap_cmim $cn_x $cap_y {w 84.4 l 63.2 wmax 90 lmax 70}
+set cn_top [expr {$cap_y + 64.4}]
+set y_cn_vss [expr {$cap_top + 9.5}]
+set y_cn_nref [expr {$cap_top + 10.2}]
+set x_cn_nref [expr {$cn_x + 4.0}]
+set x_cn_vss [expr {$cn_x + 8.0}]
+rect metal5 [expr {$x_cn_nref - 0.31}] [expr {$cn_top - 0.3}] [expr {$x_cn_nref + 0.31}] [expr {$y_cn_nref + 0.25}]
+via4_at $x_cn_nref $y_cn_nref
+rect metal4 [expr {$trunk_x(NREF) - 0.2}] [expr {$y_cn_nref - 0.15}] [expr {$x_cn_nref + 0.25}] [expr {$y_cn_nref + 0.15}]
+via3_at $trunk_x(NREF) $y_cn_nref
+trunk_reach NREF $y_cn_nref
+set y_cn_island [expr {$cn_top + 0.55}]
+rect metal6 [expr {$x_cn_vss - 0.82}] [expr {$cn_top - 1.5}] [expr {$x_cn_vss + 0.82}] [expr {$y_cn_island + 0.82}]
+via5_at $x_cn_vss $y_cn_island
+rect metal5 [expr {$x_cn_vss - 0.31}] [expr {$y_cn_island - 0.31}] [expr {$x_cn_vss + 0.31}] [expr {$y_cn_vss + 0.25}]
+via4_at $x_cn_vss $y_cn_vss
+rect metal4 [expr {$trunk_x(VSS) - 0.2}] [expr {$y_cn_vss - 0.15}] [expr {$x_cn_vss + 0.25}] [expr {$y_cn_vss + 0.15}]
+via3_at $trunk_x(VSS) $y_cn_vss
+trunk_reach VSS $y_cn_vss
 
 # Draw the transistor rows
 set y [expr {$cap_top + 11.0}]
