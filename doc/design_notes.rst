@@ -102,7 +102,12 @@ Ik mirror noise through the NREF fold
    group gave 16.7 e, because the capacitor filters the noise of MR1 and the DAC in the
    tail but not in MZ, and MR1 rose from 2.7 e to 12.2 e. A fold at 10 Ik (MR2 of 40
    units, MR3 of 10 units) with 8 pF from NREF to VSS keeps NREF's pole near 10 kHz,
-   as today, and gives 7.3 e. The reset schematic does not carry this fold yet.
+   as before, and was estimated at 7.3 e. The reset now carries this fold. MR2 copies
+   10 Ik into MR3, so the tail mirror MT copies NREF at unity, and CN (8 pF, top plate
+   on VSS) shields and filters NREF. Each unit still carries Ik, so NREF and the MS and
+   MD4 sinks keep their levels. The enc bench at ss_hot trims to code 19 and gives
+   6.7 e for the group (MR2 4.3 e, MR3 4.4 e, MR1 2.1 e), and the noise table at
+   code 20 gives 6.9 e.
 
 Shaper
 ------
