@@ -174,13 +174,14 @@ resistors without their EXTBlock and nSD layers, which `layout/fix_layers.py` ad
 The input device is one block of 120 fingers with a dummy at each end, and IN runs
 between VDD shields away from the follower output. The reset leaf holds the one array
 of unit cap_cmim (two for Cf, one for Cinj, twenty for Cd) in a 7 by 7 common-centroid
-block with a ring of dummies, and the Krummenacher pair and replica are interdigitated
-from one 2 um by 10 um unit with dummies at the row ends.
+block with a ring of dummies, and C_LC and the NREF filter C_N sit beside it. The
+Krummenacher pair and replica are interdigitated from one 2 um by 10 um unit with
+dummies at the row ends.
 
 | Leaf | Area | Plot |
 |---|---|---|
 | CSA | 20,374 um² | `doc/layout_csa.png` |
-| Reset | 51,403 um² | `doc/layout_reset.png` |
+| Reset | 62,266 um² | `doc/layout_reset.png` |
 
 `signoff/core.toml` signs off the drawn core: DRC, LVS, extraction with capacitance
 only, and the CSA loop's phase margin on the extraction. In `signoff/rowcharge.toml`
