@@ -30,6 +30,40 @@ No gain at the top of the swing
    load was in triode with the first follower. A wider load and a 240 um follower give
    70 dB there at tt (57 dB at ss).
 
+Excess noise of the sink, load and their biases
+   The CSA's devices other than the input device gave 69.6 e rms at ss_hot against
+   a budget of 30 e, at the trimmed code. Each figure below is the group "CSA other"
+   of the noise table at ss_hot, code 20, on the drawn core
+   (``signoff sim records/records.toml noise_table --corner ss_hot --at code=20``),
+   unless it says schematic.
+
+   First attempt: the load's gate was filtered (R3, R4 and M17 to M20, 40 us), the
+   follower sink was moved to a diode of its own (NF), and the sink and the load were
+   degenerated with rhigh units: nine in parallel under M2 (0.65 V), two over M4
+   (0.35 V), with the sink diode, its copy M23 and the load diode M22 on strings of
+   the same drop per unit, so that every mirror keeps its ratio. The group fell to
+   59.9 e with the filter alone and to 35.5 e with the degeneration. The nine rhigh
+   units then gave 28 e on their own, with a 1/f spectrum.
+
+   Second attempt (schematic): seven units under M2 for a 0.84 V drop raised the group
+   from 40.6 to 41.6 e, because rhigh's noise is 1/f and goes as the square of each
+   unit's current over its area: fewer units, each carrying more, are noisier. The
+   kit's rppd has a ninth of rhigh's flicker coefficient (kfn 4.6e-11 against
+   5.2e-10) and needs 5.8 times the area for the same resistance.
+
+   Third attempt: every degeneration unit is rppd of 67.6 um, the resistance of the
+   old unit, in the same counts. The group is 28.8 e at ss_hot code 20, within its
+   budget, and the total 201.1 e (the first attempt's 35.5 e and 202.1 e in the same
+   run). The drawn leaf grew from 38,133 to 45,775 um2.
+
+Degenerated PB diode (not kept)
+   Degenerating M7 and the PB copies M8, M21 and M24 with rppd (schematic) took
+   M8 and M21 off the list but raised the CSA group to 43.7 e and the bias group
+   from 15.6 to 47.6 e: IB_CSA fell by the 0.35 V drop, which pushed the bias leaf's
+   IB_CSA sink towards triode, and the single unit over M7 carries 10 uA, so its 1/f
+   noise reaches the sink through the 63:1 gain below the gate filter's corner. The
+   PB diode stays undegenerated.
+
 Reset and trim DAC
 ------------------
 
@@ -212,6 +246,17 @@ Slow operating points at ss_cold on the extracted core
    under Benches says what was tried and how the benches were made cheaper). The
    probe's retries were also skipped when the first op failed outright, because no
    balance vector existed; the probe now starts from an off-balance value.
+
+No operating point at ff_cold after VREF moved to VDD
+   With VREF drawn 1.54 V below VDD at ff_cold (2.06 V, against 0.90 V before), the
+   ff_cold solve failed from every start: the committed seed, the tt solution and a
+   start scaled to 3.6 V all went to ngspice's transient op, which landed with HIGHZ at
+   VDD, the input device in triode and S at the rail, because its short run does not
+   settle the 40 us gate filters. The circuit has a proper point there: with two more
+   rppd segments above VREF (VREF 1.73 V) Newton converged at once, and from that
+   solution the drawn circuit converged too (CSA_OUT - VREF -0.15 mV, HIGHZ 2.88 V,
+   0.41 V across M4). That solution is now the ff_cold seed, and the solve starts from
+   it without the fallback. It leaves M4 0.41 V at ff_cold, the least of the corners.
 
 Layout of the CSA leaf
    Magic's rhigh with several segments or a snake extracts as no device, so R1 and R2

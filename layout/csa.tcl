@@ -295,8 +295,10 @@ proc pin {name layer x1 y1 x2 y2} {
 # Floorplan: a column of device rows, spines on the left
 set spines [dict create \
     VDD {1.0 0.6} VSS {2.6 0.6} FOLD {3.9 0.2} PB {4.8 0.2} HIGHZ {5.7 0.2} \
-    NC {6.6 0.2} NBF {7.5 0.2} NB {8.4 0.2}]
-set x0 9.5
+    NC {6.6 0.2} NBF {7.5 0.2} NB {8.4 0.2} PBF {9.3 0.2} D2 {10.2 0.2} \
+    NF {11.1 0.2} D10 {12.0 0.2} NM {12.9 0.2} D23 {13.8 0.2} S4 {14.7 0.2} \
+    S22 {15.6 0.2} PD {16.5 0.2}]
+set x0 17.6
 
 # Input device with a dummy finger at each end
 set w1 10
@@ -339,6 +341,14 @@ rect metal3 0 $ay1 [expr {[field m1 cx] - [field m1 ring]}] $ay2
 rect metal3 0 [expr {$ytop + 0.88}] [expr {$gx2 + 0.9}] [expr {$ytop + 1.28}]
 rect metal3 [expr {$gx2 + 0.5}] [expr {$ay2 - 0.5}] [expr {$gx2 + 0.9}] [expr {$ytop + 1.28}]
 
+# Metal2 VDD plane under the input run up to the ring, stitched to both shields
+set xplane [expr {[field m1 cx] - [field m1 ring] - 0.7}]
+rect metal2 0 $ay1 $xplane [expr {$ytop + 1.28}]
+for {set x 0.4} {$x < $xplane - 0.3} {set x [expr {$x + 1.0}]} {
+    via via2 $x [expr {($ay1 + $ay2) / 2.0}] 0.1 0.1
+    via via2 $x [expr {$ytop + 1.08}] 0.1 0.1
+}
+
 # Channel C1 between the input device and its cascode
 set c1top [expr {$cy - $w1 / 2.0 - 1.36}]
 set c1bot [channel C1 $c1top {VDD INCAS}]
@@ -365,7 +375,7 @@ foreach at {0.1 0.4 0.7 0.95} { bar_stub m11 A C1 INCAS $at }
 ring_stub m11 T C1 VDD
 
 set c2top [expr {$cy - 5.0 - 1.36}]
-set c2bot [channel C2 $c2top {VDD FOLD IB_CSA PB HIGHZ NC}]
+set c2bot [channel C2 $c2top {VDD FOLD IB_CSA PB PBF HIGHZ NC NB PD NF S4 S22}]
 foreach at {0.2 0.5 0.8} { bar_stub m11 B C2 FOLD $at }
 gate_stub m11 B C2 IB_CSA
 
@@ -383,13 +393,25 @@ bars m12 "ABABABABA"
 set x [expr {$x + 10.8 + 1.0 + 3.66}]
 mos m8 sg13_hv_pmos $x $cy 20 2 2 {conn_gates 1 viasrc 95 viadrn 95}
 bars m8 "ABA"
+set x [expr {$x + 3.66 + 1.0 + 3.66}]
+mos m21 sg13_hv_pmos $x $cy 20 2 2 {conn_gates 1 viasrc 95 viadrn 95}
+bars m21 "ABA"
+set x [expr {$x + 3.66 + 1.0 + 3.66}]
+mos m22 sg13_hv_pmos $x $cy 20 2 2 {conn_gates 1 viasrc 95 viadrn 95}
+bars m22 "ABA"
+set x [expr {$x + 3.66 + 1.0 + 3.66}]
+mos m24 sg13_hv_pmos $x $cy 20 2 2 {conn_gates 1 viasrc 95 viadrn 95}
+bars m24 "ABA"
 
-gate_stub m4 T C2 PB
+gate_stub m4 T C2 PBF
 gate_stub m7 T C2 PB
 gate_stub m12 T C2 IB_CSA
 gate_stub m8 T C2 PB
+gate_stub m21 T C2 PB
+gate_stub m22 T C2 PD
+gate_stub m24 T C2 PB
 foreach at {0.1 0.6} {
-    bar_stub m4 A C2 VDD $at
+    bar_stub m4 A C2 S4 $at
     bar_stub m4 B C2 HIGHZ [expr {$at + 0.2}]
 }
 bar_stub m7 A C2 VDD 0.2
@@ -398,7 +420,13 @@ bar_stub m12 A C2 PB 0.2
 bar_stub m12 B C2 IB_CSA 0.6
 bar_stub m8 A C2 VDD 0.1
 bar_stub m8 B C2 NC 0.9
-foreach name {m4 m7 m12 m8} { ring_stub $name T C2 VDD }
+bar_stub m21 A C2 VDD 0.1
+bar_stub m21 B C2 NB 0.9
+bar_stub m22 A C2 S22 0.1
+bar_stub m22 B C2 PD 0.9
+bar_stub m24 A C2 VDD 0.1
+bar_stub m24 B C2 NF 0.9
+foreach name {m4 m7 m12 m8 m21 m22 m24} { ring_stub $name T C2 VDD }
 
 # Follower, cascode and bias of the NMOS side, all stubs down into C3
 set ytop [expr {$cy - 11.36 - 2.0}]
@@ -418,14 +446,22 @@ bars m10 "AB"
 set x [expr {$x + 3.16 + 1.0 + 18.49}]
 mos m6 sg13_hv_nmos $x $cy 1 4 8 {conn_gates 1 viagate 0}
 bars m6 "ABABABABA"
+set x [expr {$x + 18.49 + 1.0 + 3.16}]
+mos m23 sg13_hv_nmos $x $cy 1 4 1 {viagate 0}
+bars m23 "AB"
+set x [expr {$x + 3.16 + 1.0 + 3.16}]
+mos m25 sg13_hv_nmos $x $cy 1 4 1 {viagate 0}
+bars m25 "AB"
 
 set c3top [expr {$cy - 6.05}]
-set c3bot [channel C3 $c3top {VDD OUT HIGHZ FOLD NC NB NBF VSS}]
+set c3bot [channel C3 $c3top {VDD OUT HIGHZ FOLD NC NB NBF VSS PD NF D2 D10 NM D23}]
 gate_stub m5 B C3 HIGHZ
 gate_stub m3 B C3 NC
 gate_stub m9 B C3 NC
 gate_stub m10 B C3 NB
-gate_stub m6 B C3 NBF
+gate_stub m6 B C3 NF
+gate_stub m23 B C3 NBF
+gate_stub m25 B C3 NF
 foreach at {0.1 0.6} {
     bar_stub m5 A C3 VDD $at
     bar_stub m5 B C3 OUT [expr {$at + 0.3}]
@@ -433,12 +469,16 @@ foreach at {0.1 0.6} {
 bar_stub m3 A C3 FOLD 0.1
 bar_stub m3 B C3 HIGHZ 0.9
 bar_stub m9 A C3 NC 0.0
-bar_stub m9 B C3 NB 1.0
+bar_stub m9 B C3 NM 1.0
 bar_stub m10 A C3 NB 0.1
-bar_stub m10 B C3 VSS 0.9
+bar_stub m10 B C3 D10 0.9
 bar_stub m6 A C3 VSS 0.2
 bar_stub m6 B C3 OUT 0.7
-foreach name {m5 m3 m10 m6} { ring_stub $name B C3 VSS }
+bar_stub m23 A C3 PD 0.1
+bar_stub m23 B C3 D23 0.9
+bar_stub m25 A C3 NF 0.1
+bar_stub m25 B C3 VSS 0.9
+foreach name {m5 m3 m10 m6 m23 m25} { ring_stub $name B C3 VSS }
 
 # Sink of the folding node: three rows of 21 unit fingers
 set w2 1
@@ -448,7 +488,7 @@ mos m2a sg13_hv_nmos $xm2 $cy $w2 4 21 {conn_gates 1 viagate 0}
 set cy [expr {$cy - 3.1 - 1.0}]
 mos m2b sg13_hv_nmos $xm2 $cy $w2 4 21 {conn_gates 1 viagate 0}
 set c4top [expr {$cy - 1.55}]
-set c4bot [channel C4 $c4top {FOLD NBF VSS}]
+set c4bot [channel C4 $c4top {FOLD NBF VSS D2}]
 set cy [expr {$c4bot - 1.55}]
 mos m2c sg13_hv_nmos $xm2 $cy $w2 4 21 {conn_gates 1 viagate 0}
 set nets2 ""
@@ -457,7 +497,7 @@ foreach {name side chan} {m2a T C3 m2b B C4 m2c T C4} {
     bars $name $nets2
     gate_stub $name $side $chan NBF
     foreach at {0.1 0.6} {
-        bar_stub $name A $chan VSS $at
+        bar_stub $name A $chan D2 $at
         bar_stub $name B $chan FOLD [expr {$at + 0.3}]
     }
     ring_stub $name $side $chan VSS
@@ -466,7 +506,7 @@ foreach {name side chan} {m2a T C3 m2b B C4 m2c T C4} {
 # Sink gate capacitors: the 40 fingers of M13 to M16 in five rows of eight,
 # with the MIM capacitors above them and the filter resistors at their right
 set c5top [expr {$cy - 1.55}]
-set c5bot [channel C5 $c5top {VDD HIGHZ PB NC NB NBF VSS}]
+set c5bot [channel C5 $c5top {VDD HIGHZ PBF NC NB NBF VSS}]
 set cy [expr {$c5bot - 6.05}]
 set xg [expr {$x0 + 42.49}]
 set gatecaps {}
@@ -482,6 +522,7 @@ foreach {name side chan} {m13 T C5 m14 B C6 m15 T C6 m16 B C7 m17 T C7} {
     }
     lappend gatecaps $name $side $chan
 }
+set lastcap [expr {$cy + 13.1}]
 
 # Sink gate filter: two rhigh chains of eight 46 um segments, both ends at the top
 set rpitch 1.5
@@ -530,11 +571,11 @@ proc mim {name cx ytop side top bottom} {
     lappend ::reach(C5,$top) $xt
 }
 set xc [expr {$x0 + 18.85}]
-mim c7 $xc $c5bot 36.5 PB VDD
+mim c7 $xc $c5bot 36.5 PBF VDD
 set xc [expr {$xc + 18.85 + 2.5 + 13.5}]
 mim c6 $xc $c5bot 25.8 NC VSS
 set xc [expr {$xc + 13.5 + 2.5 + 11.6}]
-mim c1 $xc $c5bot 22 HIGHZ VSS
+mim c1 $xc $c5bot 22 HIGHZ VDD
 
 foreach {name side chan} $gatecaps {
     gate_stub $name $side $chan NBF
@@ -543,6 +584,115 @@ foreach {name side chan} $gatecaps {
         bar_stub $name B $chan VSS [expr {$at + 0.1}]
     }
     ring_stub $name $side $chan VSS
+}
+
+# Load gate filter: the 40 fingers of M17 to M20 in five PMOS rows of eight,
+# with a third rhigh chain of sixteen 46 um segments at their right
+set c8top [expr {$lastcap - 6.05}]
+set c8bot [channel C8 $c8top {VDD PD PBF}]
+set used(C8) [list $rx0 [expr {$rx0 + 15 * $rpitch}]]
+set cy [expr {$c8bot - 6.05}]
+set loadcaps {}
+foreach {name side chan} {p17 T C8 p18 B C9 p19 T C9 p20 B C10 p21 T C10} {
+    mos $name sg13_hv_pmos $xg $cy 10 10 8 {conn_gates 1 viasrc 90 viadrn 90}
+    bars $name "ABABABABA"
+    if {$name in {p17 p19}} {
+        # Merge the well with the row below, because the two wells would sit
+        # closer than the NWell space
+        set half [expr {4 * 10.38 + 2.5}]
+        rect nwell [expr {$xg - $half}] [expr {$cy - 7.4}] [expr {$xg + $half}] [expr {$cy - 5.7}]
+    }
+    if {$name in {p18 p20}} {
+        set ctop [expr {$cy - 6.05}]
+        set cbot [channel [string map {p18 C9 p20 C10} $name] $ctop {PBF VDD}]
+        set cy [expr {$cbot - 6.05}]
+    } else {
+        set cy [expr {$cy - 12.1 - 1.0}]
+    }
+    lappend loadcaps $name $side $chan
+}
+set lastload [expr {$cy + 13.1}]
+foreach {name side chan} $loadcaps {
+    gate_stub $name $side $chan PBF
+    foreach at {0.05 0.35 0.65 0.95} {
+        bar_stub $name A $chan VDD $at
+        bar_stub $name B $chan VDD [expr {$at + 0.1}]
+    }
+    ring_stub $name $side $chan VDD
+}
+
+set cy [expr {$c8bot - 0.3 - 23.61}]
+for {set k 0} {$k < 16} {incr k} {
+    device rf$k rhigh [expr {$rx0 + $k * $rpitch}] $cy {w 0.5 l 46 bar 0 guard 0}
+}
+set pt [expr {$cy + 23.24}]
+set pb [expr {$cy - 23.24}]
+for {set k 0} {$k < 15} {incr k} {
+    set xa [expr {$rx0 + $k * $rpitch}]
+    set yp [expr {$k % 2 ? $pt : $pb}]
+    rect metal2 [expr {$xa - 0.18}] [expr {$yp - 0.185}] [expr {$xa + $rpitch + 0.18}] [expr {$yp + 0.185}]
+}
+foreach {k net} {0 PD 15 PBF} {
+    set x [expr {$rx0 + $k * $rpitch}]
+    rect metal2 [expr {$x - 0.18}] [expr {$pt - 0.185}] [expr {$x + 0.18}] [expr {$pt + 0.25}]
+    via via2 $x $pt 0.1 0.1
+    rect metal3 [expr {$x - 0.15}] [expr {$pt - 0.25}] [expr {$x + 0.15}] [expr {$pt + 0.25}]
+    stub C8 $net $x $pt
+}
+
+# Degeneration resistors: one row of 42 rppd units of 67.6 um (rppd for its
+# tenth of rhigh's 1/f noise) under the load gate capacitors, each parallel
+# group strapped at both ends, each string jumpered
+set ru 67.6
+set rend [expr {$ru / 2.0 + 0.24}]
+set c11top [expr {$lastload - 6.05}]
+set c11bot [channel C11 $c11top {VDD S4 S22 D2 D10 NM D23 VSS}]
+set cy [expr {$c11bot - 0.3 - $rend - 0.37}]
+set pt [expr {$cy + $rend}]
+set pb [expr {$cy - $rend}]
+set c12bot [channel C12 [expr {$pb - 0.3}] {VDD VSS}]
+
+proc terminal {chan net x y side} {
+    if {$side eq "T"} {
+        rect metal2 [expr {$x - 0.18}] [expr {$y - 0.185}] [expr {$x + 0.18}] [expr {$y + 0.25}]
+    } else {
+        rect metal2 [expr {$x - 0.18}] [expr {$y - 0.25}] [expr {$x + 0.18}] [expr {$y + 0.185}]
+    }
+    via via2 $x $y 0.1 0.1
+    rect metal3 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+    stub $chan $net $x $y
+}
+
+set bx [expr {$x0 + 2.0}]
+set k 0
+foreach {top end count kind} {D2 VSS 9 parallel S4 VDD 2 parallel D10 VSS 7 series
+        D23 VSS 7 series NM VSS 13 series S22 VDD 4 series} {
+    set first $k
+    for {set i 0} {$i < $count} {incr i} {
+        device ru$k rppd [expr {$bx + $k * $rpitch}] $cy [list w 0.5 l $ru bar 0 guard 0]
+        incr k
+    }
+    set xa [expr {$bx + $first * $rpitch}]
+    set xb [expr {$bx + ($k - 1) * $rpitch}]
+    if {$kind eq "parallel"} {
+        foreach y [list $pt $pb] {
+            rect metal2 [expr {$xa - 0.18}] [expr {$y - 0.185}] [expr {$xb + 0.18}] [expr {$y + 0.185}]
+        }
+        terminal C11 $top $xa $pt T
+        terminal C12 $end $xa $pb B
+        continue
+    }
+    for {set i $first} {$i < $k - 1} {incr i} {
+        set x [expr {$bx + $i * $rpitch}]
+        set y [expr {($i - $first) % 2 ? $pt : $pb}]
+        rect metal2 [expr {$x - 0.18}] [expr {$y - 0.185}] [expr {$x + $rpitch + 0.18}] [expr {$y + 0.185}]
+    }
+    terminal C11 $top $xa $pt T
+    if {$count % 2} {
+        terminal C12 $end $xb $pb B
+    } else {
+        terminal C11 $end $xb $pt T
+    }
 }
 
 # Tracks and spines, then the ports
