@@ -54,7 +54,8 @@ Ports
    * - TEST
      - analog input
      - DC level with steps of 20 to 300 mV
-     - test charge through Cinj (20 mV is 1 fC)
+     - test charge through Cinj (20 mV is 1 fC); drive it from a source referenced to
+       VDD
    * - IREF
      - current input
      - 5 uA into the macro
@@ -66,7 +67,8 @@ Ports
    * - VTH
      - analog input
      - baseline plus 30 to 700 mV
-     - discriminator threshold
+     - discriminator threshold; drive it from a source referenced to VDD, since the
+       baseline follows VDD
    * - HIT
      - digital output
      - 3.3 V CMOS

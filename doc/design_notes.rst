@@ -54,7 +54,10 @@ Excess noise of the sink, load and their biases
    Third attempt: every degeneration unit is rppd of 67.6 um, the resistance of the
    old unit, in the same counts. The group is 28.8 e at ss_hot code 20, within its
    budget, and the total 201.1 e (the first attempt's 35.5 e and 202.1 e in the same
-   run). The drawn leaf grew from 38,133 to 45,775 um2.
+   run, both with the VDD-referenced bias leaf described under "References drawn from
+   VDD"). With the landed bias leaf the enc bench gives 28.7 e for the group and
+   202.3 e in all at ss_hot, code 19 (``signoff sim signoff/rowcharge.toml enc
+   --corner ss_hot``). The drawn leaf grew from 38,133 to 45,775 um2.
 
 Degenerated PB diode (not kept)
    Degenerating M7 and the PB copies M8, M21 and M24 with rppd (schematic) took
@@ -247,16 +250,33 @@ Slow operating points at ss_cold on the extracted core
    probe's retries were also skipped when the first op failed outright, because no
    balance vector existed; the probe now starts from an off-balance value.
 
-No operating point at ff_cold after VREF moved to VDD
-   With VREF drawn 1.54 V below VDD at ff_cold (2.06 V, against 0.90 V before), the
-   ff_cold solve failed from every start: the committed seed, the tt solution and a
-   start scaled to 3.6 V all went to ngspice's transient op, which landed with HIGHZ at
-   VDD, the input device in triode and S at the rail, because its short run does not
-   settle the 40 us gate filters. The circuit has a proper point there: with two more
-   rppd segments above VREF (VREF 1.73 V) Newton converged at once, and from that
-   solution the drawn circuit converged too (CSA_OUT - VREF -0.15 mV, HIGHZ 2.88 V,
-   0.41 V across M4). That solution is now the ff_cold seed, and the solve starts from
-   it without the fallback. It leaves M4 0.41 V at ff_cold, the least of the corners.
+References drawn from VDD (withdrawn)
+   VREF and VREF_SH were redrawn as an IREF copy sunk through the rppd string from
+   VDD, with their filters returned to VDD, and the bias mirrors were degenerated with
+   a bypass on NB. A VDD step with the detector on VDD then read 80.0 e/mV at tt
+   (-87.6 at ss_hot, 152.4 at ff_cold) and the bias group fell from 64.7 to 12.4 e at
+   ss_hot (``signoff sim signoff/rowcharge.toml supply`` and ``enc``, schematic bias,
+   drawn core). But VREF then spans 1.14 V (ss_cold) to 2.06 V (ff_cold), because
+   the drop across the string is fixed while VDD spans 3.0 to 3.6 V, and at ff_cold:
+
+   - no operating point was found from any start (the committed seed, the tt solution,
+     a start scaled to 3.6 V); the transient fallback landed with HIGHZ at VDD and the
+     input device in triode. A solution with two more string segments above VREF,
+     taken as the start, converged, and the drawn circuit from it;
+   - the linearity row read 1.37 % (ten samples 1.18 to 1.69 %), against 0.10 % for
+     the landed channel in the same bench. One more segment above VREF gave 1.15 %,
+     VREF_SH two segments lower 1.13 %, the shaper resistors' bodies on VSS 1.13 %
+     and VREF_SH at VREF 1.10 %. Saving every stage of the 1 fC and 15 fC runs showed
+     the CSA step linear to 0.02 % and the first shaper stage 1 % short for 15 fC
+     already 0.2 us after the step; the cause was not found;
+   - the channel bench's quiet SHAPER_OUT carried 0.931 mV rms against 0.542 mV from
+     .noise (ratio 1.72), a baseline that drifts by 25 mV over the 380 us train.
+
+   A string sourced from VDD by a PMOS mirror and returned to VSS, with the new
+   mirrors kept, solved at ss_hot and ss_cold but not at tt or ff_cold, even from a
+   transient that had settled the channel. With the time left the bias leaf went back
+   to the landed one (VREF and VREF_SH from a PMOS copy through the string to VSS);
+   the supply and bias figures stand in signoff/pending.
 
 Layout of the CSA leaf
    Magic's rhigh with several segments or a snake extracts as no device, so R1 and R2

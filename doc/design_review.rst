@@ -221,9 +221,11 @@ is not built yet says so, and the item stands in ``signoff/pending``.
        because VREF and VREF_SH were made towards VSS and the shaper's C2 and C4 and the
        CSA's HIGHZ capacitor returned to VSS.
      - Serious
-     - VDD is the signal ground: the references are an IREF copy drawn through the rppd
-       string from VDD with their filters returned to VDD, every signal-node capacitor
-       returns to VDD, and VTH and TEST are applied relative to VDD.
+     - Partly fixed. Every signal-node capacitor returns to VDD, IN's wiring in the
+       reset leaf runs over VDD, and VTH and TEST are applied relative to VDD. The
+       references drawn from VDD were built and withdrawn, because they broke the
+       linearity and the operating point at ff_cold (design notes, "References drawn
+       from VDD"), so the figure stands open in ``signoff/pending`` (supply_aim).
      - Bench supply at every corner (rows supply_vdd_return, supply_vss_return and
        supply_vss_step, printed).
    * - N3
@@ -241,7 +243,10 @@ is not built yet says so, and the item stands in ``signoff/pending``.
        stage 2's resistors, the DAC).
      - Serious
      - Each group brought towards its budget at ss_hot at the trimmed code (see the
-       design notes and the datasheet's section "Noise").
+       design notes and the datasheet's section "Noise"): the CSA's sink, load and
+       diodes degenerated with rppd and the load's gate filtered. References and bias
+       stay over their budget and the ENC over its aim of 195 e; both stand in
+       ``signoff/pending``.
      - The noise groups that the enc bench prints at every corner; ``make noise-table``.
    * - N5
      - The channel peaks at 745 to 1405 ns over the corners, so the ENC row's 1 us holds
