@@ -1,4 +1,4 @@
-channel: whole channel at 3 pF with 1 nA dark current and its seeded shot noise on; a 3 fC event sets VTH at the baseline plus 0.8 fC and gives the peaking time, an event train is counted on HIT, and the train's quiet noise is held against .noise of the shot noise alone
+channel: whole channel at 3 pF with 1 nA dark current and its seeded shot noise on; a 3 fC event sets VTH at the baseline plus 0.8 fC and gives the peaking time, an event train is counted on HIT, and the train's quiet noise, less the same train without noise, is held against .noise of the shot noise alone
 .param cdet=3p idark=1n tcoll=100n shot_noise=1 noise_current=1n noise_step=10n noise_resistor=1
 .param code=12 vth=2.5 mon_en=0
 .include benches/detector.spice
@@ -64,5 +64,14 @@ alterparam noise_step = 40n
 reset
 tran 40n 380u 0 20n
 wrdata channel_train.txt v(hit) v(xdut.shaper_out)
+
+* The same train with the shot noise off: the bench reads the noise in the difference of
+* the two trains, so that the pulses' tails and the baseline's slow moves after the burst
+* stay out of it
+echo "channel: event train without noise to 380 us"
+alterparam shot_noise = 0
+reset
+tran 40n 380u 0 20n
+wrdata channel_train_still.txt v(xdut.shaper_out)
 .endc
 .end

@@ -308,7 +308,7 @@ Slow operating points at ss_cold
    minutes each, even from starting values that equal the solution to 6 digits on
    every net. The PSP devices' internal nodes cannot take a .nodeset, and skipping
    the first Newton attempt (``noopiter``) saved about a quarter; a smaller gmin and a
-   larger gmin factor did not help. The cause is not found. The benches were made
+   larger gmin factor did not help. The cause was not found then (see the next entry). The benches were made
    cheaper instead: the op probe keeps its solved S for the bench (the baseline lost
    one op a point and runs two dark currents at a time), the trim starts every code
    after the first from the transient's own op with the tie at the S of the code
@@ -319,6 +319,20 @@ Slow operating points at ss_cold
    The baseline at ss_cold, the longest bench, fell from 43 minutes (the clean-clone CI
    of e080295, run beside other simulations) to 10 minutes (the clean run of ``signoff
    run signoff/rowcharge.toml --only faults``, 2026-12-23).
+
+Operating points without stepping
+   The loop benches showed the way (entry "Loop benches on ngspice's transient
+   fallback" below): where CSA_OUT, the node with a starting value, meets the CSA's
+   output through a 0 V source, the first Newton attempt converges at ss_cold, and where
+   the two are one net it needs true gmin stepping, from the same starting values. One
+   run each of the closed channel's op at ss_cold, by hand, gave: nets joined, gmin
+   stepping; 1 mOhm between them, gmin stepping; a 0 V source, Newton alone. The
+   channel's closing wrapper now closes the CSA loop through a 0 V source, the probe of
+   the CSA's output current, and AMP_OUT takes no starting value. The four corner solves
+   of ``make build/nodeset/channel.spice`` now take 13 s against 61 s with no stepping at
+   any corner, and at ss_cold the enc bench takes 1 minute 50 s against 1094 s in the
+   clean-clone CI of 16c1dd1, with no stepping in any of its runs (`signoff sim
+   signoff/rowcharge.toml enc --corner ss_cold`, 2026-12-24).
 
 Channel train limited by its noise draws
    The event train ran 380 us at 5 ns steps and took 18 minutes at tt. A 20 ns maximum
@@ -337,6 +351,24 @@ Event train with one frozen noise draw
    beyond 30 %. At ss_hot the train shows 0.503 mV against 0.545 mV, with no hit error
    (`signoff sim signoff/rowcharge.toml channel --corner ss_hot`, 2026-12-24).
 
+Train noise read with the channel's own moves
+   The check of the train's noise read 0.788 mV against 0.607 mV from .noise at ss_cold
+   (ratio 1.30) in the clean-clone CI of 16c1dd1, just inside the 30 % bar, and 1.30
+   beyond it on 8b99e91. Window by window, the first quiet window read 0.19 mV and the
+   last 1.50 mV: after the burst SHAPER_OUT drifts by about 9 mV between 369 and 379 us at
+   ss_cold (8 mV at ff_cold), a slow move of the channel that a line fitted in the window
+   cannot take out, and each window of 10 to 18 us held only a few correlation times of
+   the 1 us shaping. The same train run without the shot noise carries the drift too
+   (1.92 mV rms about a line in that window), so it is the channel's recovery from the
+   burst, not noise; it moves SHAPER_OUT down, away from VTH 29.7 mV above the baseline. The bench now runs the train a second
+   time with the shot noise off and reads the noise in the difference of the two trains,
+   about zero, in 16 windows from 10 us after each event to the next (215 us against
+   97 us). A line fitted in each window of the difference took the noise's own low
+   frequencies with it and read 0.449 mV (ratio 0.74); about zero it reads 0.563 mV
+   against 0.607 mV (ratio 0.93), with no hit error (`signoff sim
+   signoff/rowcharge.toml channel --corner ss_cold`, 2026-12-24, the ratio about zero
+   from the bench's post on the same run folder).
+
 CSA loop bench with the shaper's loops open
    The CSA loop bench brought the shaper's op-amp outputs out apart from their feedback
    nodes and never joined them, so both op-amps ran open loop, railed at DC, and PZ_OUT
@@ -346,6 +378,23 @@ CSA loop bench with the shaper's loops open
    converges by true gmin stepping with no fallback, and the phase margin at ss_cold is
    67.8, 84.6 and 87.9 degrees at 0, 5 and 10 pF against 65.7, 86.2 and 89.0 before
    (`signoff sim signoff/rowcharge.toml csa_loop --corner ss_cold`, 2026-12-24).
+
+Loop benches on ngspice's transient fallback
+   With the degenerated CSA, every operating point of the CSA loop bench at ss_cold
+   failed Newton, gmin and source stepping, and the transient fallback left CSA_OUT up to
+   1020 mV off VREF at 0 pF, so the clean-clone CI of 16c1dd1 failed there; the retries
+   of the op probe on the fallback also made that CI take 2708 s. The opened decks gave a
+   starting value to both nets of each 0 V source that closes or drives a shaper loop
+   (S1A and S1, S2A and SHAPER_OUT). With a value on one net of each source only, the
+   first Newton attempt converges with no stepping, from the same values; so does the
+   old card with each closing source replaced by 1 mOhm (one run each, by hand, on the
+   ss_cold deck). Why the second value stops Newton was not found. The CSA loop bench
+   at ss_cold now takes 2 minutes and gives 64.65, 81.53 and 85.06 degrees at 0, 5 and
+   10 pF (`signoff sim signoff/rowcharge.toml csa_loop --corner ss_cold`, 2026-12-24),
+   and the core bench 64.95, 81.59 and 85.07 degrees (`signoff sim signoff/core.toml
+   core_loop --corner ss_cold`, 2026-12-24). The shaper loop bench, whose CSA output is
+   not opened, still finds each of its five operating points at ss_cold by true gmin
+   stepping (4 minutes in all, 78.99 degrees).
 
 Model fitted against the wrong figures
    The model's first shaper fit used the complex response to three poles and traded

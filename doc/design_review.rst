@@ -211,11 +211,13 @@ is not built yet says so, and the item stands in ``signoff/pending``.
        ss_hot carried 0.09 to 0.17 mV rms where 0.54 mV is due, and HIT was counted
        against a DC offset.
      - Serious
-     - The draw is held 40 ns, a whole multiple of the step. The bench compares the rms
-       of the train's quiet windows with the rms that .noise gives for the shot noise
-       alone in the same run, and fails beyond 30 %.
+     - The draw is held 40 ns, a whole multiple of the step. The bench runs the train
+       again without the noise and compares the rms of the difference of the two trains
+       in its quiet windows with the rms that .noise gives for the shot noise alone in
+       the same run, and fails beyond 30 %.
      - Row hit_count (bench channel, printing train_noise_mv beside shot_noise_mv);
-       ``tests/test_benches.py`` with a frozen, a halved and a doubled noise.
+       ``tests/test_benches.py`` with a frozen, a halved and a doubled noise, a drift
+       that the still train lacks, and a missing or garbled still train.
    * - N2
      - A 10 mV VDD step read as 822 to 943 e per mV with the detector returned to VDD,
        because VREF and VREF_SH were made towards VSS and the shaper's C2 and C4 and the
@@ -281,8 +283,11 @@ is not built yet says so, and the item stands in ``signoff/pending``.
      - One CSA loop operating point at ss_cold came from ngspice's transient fallback.
      - Minor
      - The CSA loop bench had left the shaper's loops open, so its op-amps railed; the
-       deck now closes them.
-     - Bench csa_loop at ss_cold, whose log shows no fallback.
+       deck now closes them. With the degenerated CSA its ops at ss_cold fell back
+       again, until the opened decks' starting values were given to one net of each
+       0 V loop source only; the first Newton attempt now converges.
+     - Bench csa_loop at ss_cold, whose log shows no stepping and no fallback;
+       ``tests/test_nodeset.py`` (one starting value a loop source).
    * - N10
      - Product code and bench machinery share one package.
      - Minor

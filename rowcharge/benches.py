@@ -24,10 +24,13 @@ CHANNEL_EVENTS += [(150 + 20 * k, 15.0) for k in range(10)] + [(350, 1.5)]
 CHANNEL_THRESHOLD_FC = 0.8
 HIT_WINDOW = 3e-6
 
-# Quiet stretches of the train, at least 10 us after the last event and clear of the next,
-# where SHAPER_OUT carries only the injected shot noise
-CHANNEL_QUIET_WINDOWS = [(20e-6, 30e-6), (42e-6, 60e-6), (72e-6, 90e-6), (102e-6, 120e-6),
-                         (135e-6, 150e-6), (362e-6, 380e-6)]
+# Quiet stretches of the train: from 10 us after each event to the next event. The train is
+# run a second time with the shot noise off, and the noise is read in the difference of the
+# two, so that the tails and the baseline's slow moves after the burst, which both runs
+# carry, do not count as noise
+CHANNEL_QUIET_WINDOWS = [(15e-6, 30e-6), (40e-6, 60e-6), (70e-6, 90e-6), (100e-6, 120e-6),
+                         (130e-6, 150e-6)] + [((160 + 20 * k) * 1e-6, (170 + 20 * k) * 1e-6)
+                                              for k in range(10)] + [(360e-6, 380e-6)]
 
 # Largest relative difference between the train's noise and the figure from .noise
 NOISE_AGREEMENT = 0.30
@@ -110,15 +113,25 @@ def channel(folder):
     edges = measure.rising_edges(t, hit, (hit.max() + hit.min()) / 2)
     events = [(start * 1e-6, charge > CHANNEL_THRESHOLD_FC) for start, charge in CHANNEL_EVENTS]
     missed, extra = measure.hit_errors(events, edges, HIT_WINDOW)
-    noise = train_noise(t, shaper, *read_trace(folder / "channel_shot_noise.txt"))
+    t_still, still = read_trace(folder / "channel_train_still.txt")
+    noise = train_noise(t, shaper, t_still, still, *read_trace(folder / "channel_shot_noise.txt"))
     return {"peaking_ns": (peak_t - 5e-6) * 1e9, "gain_mv_per_fc": height / 3 * 1e3,
             "hit_errors": missed + extra, "missed": missed, "extra": extra, **noise}
 
 
-def train_noise(t, shaper, frequency, density):
+def train_noise(t, shaper, t_still, still, frequency, density):
     """The train's SHAPER_OUT noise in its quiet windows against the rms that .noise gives
-    for the injected shot noise alone; refuses a train whose noise is not the one injected."""
-    live = measure.quiet_rms(t, shaper, CHANNEL_QUIET_WINDOWS)
+    for the injected shot noise alone; refuses a train whose noise is not the one injected.
+
+    t_still, still: the same train with the shot noise off. The noise is read in the
+    difference of the two trains, which leaves only what the injected noise did."""
+    t = np.asarray(t, float)
+    t_still = np.asarray(t_still, float)
+    if t_still.size < 2 or np.any(np.diff(t_still) <= 0):
+        raise MeasureError("the train without noise has no increasing time axis")
+    if t_still[0] > t[0] + 1e-9 or t_still[-1] < t[-1] - 1e-9:
+        raise MeasureError("the train without noise does not span the train")
+    live = measure.window_rms(t, np.asarray(shaper, float) - np.interp(t, t_still, still), CHANNEL_QUIET_WINDOWS)
     expected = measure.spectrum_rms(frequency, density)
     if not expected > 0:
         raise MeasureError("the shot noise's density from .noise is zero")

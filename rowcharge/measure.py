@@ -100,11 +100,12 @@ def spectrum_rms(frequency, density):
     return math.sqrt(float(np.trapezoid(density ** 2, frequency)))
 
 
-def quiet_rms(t, v, windows):
-    """Rms of v about a straight line fitted in each quiet window, pooled over the windows
-    by their length.
+def window_rms(t, v, windows):
+    """Rms of v about zero in each window, pooled over the windows by their length.
 
-    The line takes out the slow tails of earlier pulses, so that only the noise is left.
+    v is a noise alone, such as a noisy train less the same train without its noise; no
+    line or mean is taken out, since a fit over a window a few shaping times long would
+    take the noise's own low frequencies with it.
     """
     t = np.asarray(t, float)
     v = np.asarray(v, float)
@@ -117,8 +118,7 @@ def quiet_rms(t, v, windows):
         tw, vw = _window(t, v, start, stop)
         if tw.size < 20:
             raise MeasureError(f"fewer than 20 samples between {start:g} and {stop:g} s")
-        residual = vw - np.polyval(np.polyfit(tw - tw[0], vw, 1), tw - tw[0])
-        power += float(np.trapezoid(residual ** 2, tw))
+        power += float(np.trapezoid(vw ** 2, tw))
         length += tw[-1] - tw[0]
     return math.sqrt(power / length)
 

@@ -55,9 +55,16 @@ def in_core(alias):
     return len(parts) == 3 and parts[2] in CORE_NETS or len(parts) > 3 and parts[2] in CORE_LEAVES
 S_NODE = "xdut.xchannel.xreset.s"
 
-# The channel's own nets become bench nets when a loop bench opens the channel (AMP_OUT
-# is tied to CSA_OUT by the injection source, so it needs no value of its own)
-OPEN_ALIASES = {"csa_out": ["csa_out"], "s1": ["s1", "s1a"], "shaper_out": ["shaper_out", "s2a"]}
+# The channel's own nets become bench nets when a loop bench opens the channel. Each
+# opened loop is closed or driven by a voltage source, so only one of its two nets takes
+# a starting value: AMP_OUT, S1A and S2A follow CSA_OUT, S1 and SHAPER_OUT through it.
+# A value on both ends of a 0 V source stopped Newton at ss_cold (design notes, "Loop
+# benches on ngspice's transient fallback").
+OPEN_ALIASES = {"csa_out": ["csa_out"], "s1": ["s1"], "shaper_out": ["shaper_out"]}
+
+# For the same reason the closed channel's AMP_OUT, which the 0 V probe ties to CSA_OUT
+# (spice/rowcharge.spice), takes no starting value of its own
+FOLLOWERS = {PREFIX + "amp_out"}
 
 # Nodes that follow the trim code rather than the analog state; a start at code 12's
 # logic levels sends Newton astray at other codes, so they get no starting value
@@ -171,7 +178,7 @@ def channel_nodes(values, opened=False):
     nets of OPEN_ALIASES are bench nets under other names."""
     entries = []
     for name, value in values.items():
-        if "#" in name or not (name == "in" or name.startswith(PREFIX)):
+        if "#" in name or not (name == "in" or name.startswith(PREFIX)) or name in FOLLOWERS:
             continue
         # Skip the kit models' inner nodes (x1.xc1.1, x1.xr1.dt), which ngspice refuses in .nodeset
         last = name.rsplit(".", 1)[-1]

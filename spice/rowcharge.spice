@@ -1,9 +1,13 @@
 * rowcharge channel
 
-* Channel with each loop closed at its amplifier output
+* Channel with each loop closed at its amplifier output. The CSA's loop is closed through
+* a 0 V source, the probe of its output current: with the branch on CSA_OUT, Newton holds
+* the starting value there and converges at ss_cold with no gmin stepping, which it does
+* not with the nets joined (design notes, "Operating points without stepping").
 .subckt rowcharge VDD VSS IN TEST IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTH HIT MON_EN MON
 xchannel VDD VSS IN TEST IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTH HIT MON_EN MON
-+ CSA_OUT CSA_OUT S1 S1 SHAPER_OUT SHAPER_OUT rowcharge_open
++ AMP_OUT CSA_OUT S1 S1 SHAPER_OUT SHAPER_OUT rowcharge_open
+vprobe_csa AMP_OUT CSA_OUT 0
 .ends
 
 * Channel with the CSA and shaper loops brought out at their amplifier outputs, so that

@@ -51,6 +51,7 @@ def test_channel_counts_a_missed_burst_event(tmp_path):
             hit[(t > start * 1e-6 + 0.8e-6) & (t < start * 1e-6 + 1.5e-6)] = 3.3
     quiet = 1.4 + 0.5e-3 * np.random.default_rng(3).standard_normal(t.size)
     np.savetxt(tmp_path / "channel_train.txt", np.column_stack([t, hit, t, quiet]))
+    np.savetxt(tmp_path / "channel_train_still.txt", np.column_stack([t, np.full(t.size, 1.4)]))
     np.savetxt(tmp_path / "channel_shot_noise.txt", np.column_stack(flat_density(0.5e-3)))
     figures = benches.channel(tmp_path)
     assert figures["missed"] == 1
@@ -68,10 +69,12 @@ def test_channel_refuses_flat_hit(tmp_path):
 
 
 def quiet_train(rms, seed=7):
-    """A train's SHAPER_OUT with white noise of the given rms and a slow pulse tail."""
+    """A train's SHAPER_OUT with white noise of the given rms, a slow pulse tail and a
+    9 mV dip after the burst, and the same train without the noise."""
     generator = np.random.default_rng(seed)
     t = np.arange(0, 380e-6, 20e-9)
-    return t, 1.4 + 0.002 * np.exp(-t / 50e-6) + rms * generator.standard_normal(t.size)
+    still = 1.4 + 0.002 * np.exp(-t / 50e-6) - 0.009 * np.exp(-((t - 375e-6) / 4e-6) ** 2)
+    return t, still + rms * generator.standard_normal(t.size), still
 
 
 def flat_density(rms):
@@ -80,25 +83,64 @@ def flat_density(rms):
 
 
 def test_train_noise_agrees_with_its_density():
-    t, shaper = quiet_train(0.54e-3)
-    figures = benches.train_noise(t, shaper, *flat_density(0.54e-3))
+    print("0.54 mV of noise on a train with tails and a 9 mV dip, against 0.54 mV from .noise")
+    t, shaper, still = quiet_train(0.54e-3)
+    figures = benches.train_noise(t, shaper, t, still, *flat_density(0.54e-3))
     assert figures["noise_ratio"] == pytest.approx(1.0, abs=0.03)
     assert figures["train_noise_mv"] == pytest.approx(0.54, rel=0.03)
+
+
+def test_train_noise_takes_the_still_train_on_its_own_time_axis():
+    t, shaper, still = quiet_train(0.54e-3)
+    coarse = t[::3]
+    figures = benches.train_noise(t, shaper, coarse, still[::3], *flat_density(0.54e-3))
+    assert figures["noise_ratio"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_train_noise_counts_the_dip_when_the_still_train_lacks_it():
+    print("a still train without the dip leaves it in the difference, which reads as excess noise")
+    t, shaper, still = quiet_train(0.54e-3)
+    flat = 1.4 + 0.002 * np.exp(-t / 50e-6)
+    with pytest.raises(MeasureError):
+        benches.train_noise(t, shaper, t, flat, *flat_density(0.54e-3))
 
 
 @pytest.mark.parametrize("live, expected", [(0.15e-3, 0.54e-3), (0.54e-3, 0.15e-3), (1.08e-3, 0.54e-3),
                                             (0.54e-3, 1.08e-3)])
 def test_train_noise_refuses_frozen_or_doubled_noise(live, expected):
-    t, shaper = quiet_train(live)
+    t, shaper, still = quiet_train(live)
     with pytest.raises(MeasureError):
-        benches.train_noise(t, shaper, *flat_density(expected))
+        benches.train_noise(t, shaper, t, still, *flat_density(expected))
+
+
+def test_train_noise_refuses_a_still_train_equal_to_the_noisy_one():
+    t, shaper, _ = quiet_train(0.54e-3)
+    with pytest.raises(MeasureError):
+        benches.train_noise(t, shaper, t, shaper, *flat_density(0.54e-3))
+
+
+@pytest.mark.parametrize("cut", [slice(0, 1), slice(0, 9000), slice(None, None, -1)])
+def test_train_noise_refuses_a_short_or_garbled_still_train(cut):
+    t, shaper, still = quiet_train(0.54e-3)
+    with pytest.raises(MeasureError):
+        benches.train_noise(t, shaper, t[cut], still[cut], *flat_density(0.54e-3))
 
 
 def test_train_noise_refuses_silent_density():
-    t, shaper = quiet_train(0.54e-3)
+    t, shaper, still = quiet_train(0.54e-3)
     frequency = np.linspace(100, 1e6, 400)
     with pytest.raises(MeasureError):
-        benches.train_noise(t, shaper, frequency, np.zeros(frequency.size))
+        benches.train_noise(t, shaper, t, still, frequency, np.zeros(frequency.size))
+
+
+def test_channel_refuses_missing_still_train(tmp_path):
+    t = np.arange(0, 380e-6, 10e-9)
+    np.savetxt(tmp_path / "channel_calibration.txt", np.column_stack([t, 1.4 + 0.1 * np.exp(-((t - 6e-6) / 1e-6) ** 2)]))
+    hit = np.where((t % 30e-6) < 1e-6, 3.3, 0.0)
+    np.savetxt(tmp_path / "channel_train.txt", np.column_stack([t, hit, t, np.full(t.size, 1.4)]))
+    np.savetxt(tmp_path / "channel_shot_noise.txt", np.column_stack(flat_density(0.5e-3)))
+    with pytest.raises(WaveformError):
+        benches.channel(tmp_path)
 
 
 def test_channel_refuses_missing_shot_noise_file(tmp_path):
@@ -108,6 +150,8 @@ def test_channel_refuses_missing_shot_noise_file(tmp_path):
     np.savetxt(tmp_path / "channel_train.txt", np.column_stack([t, hit, t, np.full(t.size, 1.4)]))
     with pytest.raises(WaveformError):
         benches.channel(tmp_path)
+
+
 def write_supply_run(folder, label, gain_mv_per_fc, step_lobes):
     """A 2 fC pulse at 5 us and, from 20 us, the given (time, height in V) lobes."""
     t = np.arange(0, 30e-6, 10e-9)

@@ -238,35 +238,42 @@ def test_spectrum_rms_refuses_garbled_input(frequency, density):
         measure.spectrum_rms(frequency, density)
 
 
-def test_quiet_rms_known_answer_without_slope_or_offset():
+def test_window_rms_known_answer():
     t = np.linspace(0, 100e-6, 100001)
-    noise = 0.5e-3 * math.sqrt(2) * np.sin(2 * math.pi * 1e6 * t)
-    v = 1.4 + 2e2 * t + noise
-    rms = measure.quiet_rms(t, v, [(10e-6, 30e-6), (50e-6, 90e-6)])
+    v = 0.5e-3 * math.sqrt(2) * np.sin(2 * math.pi * 1e6 * t)
+    rms = measure.window_rms(t, v, [(10e-6, 30e-6), (50e-6, 90e-6)])
     assert rms == pytest.approx(0.5e-3, rel=0.01)
 
 
-def test_quiet_rms_pools_windows_by_length():
+def test_window_rms_keeps_slow_noise_and_offset():
+    print("a 20 kHz swing and a 0.3 mV offset are noise here and must stay in the figure")
+    t = np.linspace(0, 100e-6, 100001)
+    v = 0.3e-3 + 0.5e-3 * math.sqrt(2) * np.sin(2 * math.pi * 20e3 * t)
+    rms = measure.window_rms(t, v, [(0, 50e-6), (50e-6, 100e-6)])
+    assert rms == pytest.approx(math.sqrt(0.3e-3 ** 2 + 0.5e-3 ** 2), rel=0.02)
+
+
+def test_window_rms_pools_windows_by_length():
     t = np.linspace(0, 40e-6, 40001)
     v = np.where(t < 10e-6, 1e-3, 2e-3) * math.sqrt(2) * np.sin(2 * math.pi * 2e6 * t)
-    rms = measure.quiet_rms(t, v, [(0, 10e-6), (10e-6, 40e-6)])
+    rms = measure.window_rms(t, v, [(0, 10e-6), (10e-6, 40e-6)])
     assert rms == pytest.approx(math.sqrt((1e-6 * 10 + 4e-6 * 30) / 40), rel=0.02)
-    reverse = measure.quiet_rms(t, v, [(10e-6, 40e-6), (0, 10e-6)])
+    reverse = measure.window_rms(t, v, [(10e-6, 40e-6), (0, 10e-6)])
     assert reverse == pytest.approx(rms, rel=1e-9)
 
 
 @pytest.mark.parametrize("windows", [[], [(0, 1e-9)], [(50e-6, 60e-6)]])
-def test_quiet_rms_refuses_missing_windows(windows):
+def test_window_rms_refuses_missing_windows(windows):
     t = np.linspace(0, 40e-6, 4001)
     with pytest.raises(MeasureError):
-        measure.quiet_rms(t, np.zeros(t.size), windows)
+        measure.window_rms(t, np.zeros(t.size), windows)
 
 
-def test_quiet_rms_refuses_garbled_waveform():
+def test_window_rms_refuses_garbled_waveform():
     t = np.linspace(0, 40e-6, 4001)
     v = np.zeros(t.size)
     v[100] = np.nan
     with pytest.raises(MeasureError):
-        measure.quiet_rms(t, v, [(0, 20e-6)])
+        measure.window_rms(t, v, [(0, 20e-6)])
     with pytest.raises(MeasureError):
-        measure.quiet_rms(t, v[:-1], [(0, 20e-6)])
+        measure.window_rms(t, v[:-1], [(0, 20e-6)])

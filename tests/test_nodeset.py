@@ -105,6 +105,25 @@ def test_open_card_renames_the_loop_nets():
     assert "v(xdut.csa_out)" not in card
 
 
+def test_open_card_starts_one_end_of_each_loop_source():
+    sols, places = solutions()
+    for values in sols.values():
+        values.update({"xdut.s1": 1.5, "xdut.shaper_out": 1.5})
+    card = corner_card(sols, places, opened=True)
+    assert ".nodeset v(s1)=" in card and ".nodeset v(shaper_out)=" in card
+    assert "v(s1a)" not in card and "v(s2a)" not in card
+
+
+@pytest.mark.parametrize("opened", [False, True])
+def test_cards_start_csa_out_but_not_the_probe_side(opened):
+    sols, places = solutions()
+    for values in sols.values():
+        values["xdut.amp_out"] = values["xdut.csa_out"]
+    card = corner_card(sols, places, opened=opened)
+    assert "amp_out" not in card
+    assert (".nodeset v(csa_out)=" if opened else ".nodeset v(xdut.csa_out)=") in card
+
+
 def test_corner_card_refuses_solutions_without_s():
     sols, places = solutions()
     del sols["tt"]["xdut.xchannel.xreset.s"]
