@@ -1,4 +1,4 @@
-channel: whole channel at 3 pF with 1 nA dark current and its seeded shot noise on; a 3 fC event sets VTH at the baseline plus 0.8 fC and gives the peaking time, an event train is counted on HIT, and the train's quiet noise, less the same train without noise, is held against .noise of the shot noise alone
+channel: whole channel at 3 pF with 1 nA dark current and its seeded shot noise on; a 3 fC event without noise sets VTH at the baseline plus 0.8 fC and gives the peaking time, an event train is counted on HIT, and the train's quiet noise, less the same train without noise, is held against .noise of the shot noise alone
 .param cdet=3p idark=1n tcoll=100n shot_noise=1 noise_current=1n noise_step=10n noise_resistor=1
 .param code=12 vth=2.5 mon_en=0
 .include benches/detector.spice
@@ -41,9 +41,11 @@ setplot noise1
 wrdata channel_shot_noise.txt onoise_r.xdetector.rshot
 setplot const
 alterparam noise_resistor = 0
-reset
 
-* Threshold from the 3 fC event
+* Threshold from the 3 fC event, without the shot noise, so that the gain, the baseline
+* and the peaking time are read from the pulse alone and not from a noise peak near it
+alterparam shot_noise = 0
+reset
 echo "channel: 3 fC calibration to 20 us"
 save xdut.shaper_out hit
 tran 5n 20u
@@ -54,24 +56,28 @@ let threshold = base + 0.8 * (top - base) / 3
 echo "vth_v = $&threshold"
 alterparam vth_train = $&threshold
 
-* Event train with the shot noise held for 40 ns
-* Each draw is held for 40 ns instead of 10 ns, because ngspice takes no step longer
-* than the noise step. The hold must be a whole multiple of the 20 ns maximum step, since
-* at a half-integer ratio trrandom keeps its first draw for the whole run. The density
-* stays 2q Idark within 1 % up to 1 MHz, and the 20 ns step still resolves HIT's edges.
+* Event train with the shot noise held for 80 ns
+* Each draw is held for 80 ns instead of 10 ns, because ngspice takes no step longer
+* than the noise step. The hold must be a whole multiple of the maximum step, here 80 ns
+* itself, since at a half-integer ratio trrandom keeps its first draw for the whole run
+* (the bench's check of the train's noise fails on a frozen draw). The density stays
+* 2q Idark within 0.2 % up to 160 kHz, where the shaper passes most, and within 4 %
+* at 1 MHz; the step shrinks by itself at HIT's edges.
 echo "channel: event train to 380 us"
-alterparam noise_step = 40n
+alterparam noise_step = 80n
+alterparam shot_noise = 1
 reset
-tran 40n 380u 0 20n
+tran 40n 380u 0 80n
 wrdata channel_train.txt v(hit) v(xdut.shaper_out)
 
 * The same train with the shot noise off: the bench reads the noise in the difference of
 * the two trains, so that the pulses' tails and the baseline's slow moves after the burst
-* stay out of it
+* stay out of it. With no noise to hold, a 100 ns step gives the same SHAPER_OUT in the
+* quiet windows within 3 uV rms (one run of both steps at tt)
 echo "channel: event train without noise to 380 us"
 alterparam shot_noise = 0
 reset
-tran 40n 380u 0 20n
+tran 40n 380u 0 100n
 wrdata channel_train_still.txt v(xdut.shaper_out)
 .endc
 .end

@@ -211,10 +211,10 @@ is not built yet says so, and the item stands in ``signoff/pending``.
        ss_hot carried 0.09 to 0.17 mV rms where 0.54 mV is due, and HIT was counted
        against a DC offset.
      - Serious
-     - The draw is held 40 ns, a whole multiple of the step. The bench runs the train
-       again without the noise and compares the rms of the difference of the two trains
-       in its quiet windows with the rms that .noise gives for the shot noise alone in
-       the same run, and fails beyond 30 %.
+     - The draw is held 80 ns under an 80 ns maximum step, a whole ratio. The bench
+       runs the train again without the noise and compares the rms of the difference of
+       the two trains in its quiet windows with the rms that .noise gives for the shot
+       noise alone in the same run, and fails beyond 30 %.
      - Row hit_count (bench channel, printing train_noise_mv beside shot_noise_mv);
        ``tests/test_benches.py`` with a frozen, a halved and a doubled noise, a drift
        that the still train lacks, and a missing or garbled still train.
@@ -246,9 +246,9 @@ is not built yet says so, and the item stands in ``signoff/pending``.
      - Serious
      - Each group brought towards its budget at ss_hot at the trimmed code (see the
        design notes and the datasheet's section "Noise"): the CSA's sink, load and
-       diodes degenerated with rppd and the load's gate filtered. References and bias
-       stay over their budget and the ENC over its aim of 195 e; both stand in
-       ``signoff/pending``.
+       diodes degenerated with rppd and the load's gate filtered; every bias mirror and
+       the string's PMOS copy degenerated with rppd. Every group is within its budget at
+       ss_hot; the ENC stays over its aim of 195 e, which stands in ``signoff/pending``.
      - The noise groups that the enc bench prints at every corner; ``make noise-table``.
    * - N5
      - The channel peaks at 745 to 1405 ns over the corners, so the ENC row's 1 us holds
