@@ -24,21 +24,16 @@ from rowcharge.waveform import WaveformError, read_trace  # noqa: E402
 NOMINAL_CODE = 12
 STEP_TIME = 40e-6
 
-# The tie of S is moved to the S that the probe solved, so that it carries no current
-# and a mismatch sample's CSA_OUT starts at its own balance; should that op miss the
-# balance, the run is repeated at the probe's own tie
+# The transient keeps the probe's own tie and starting values, so that its op is the
+# problem that the probe has just solved. (Moving the tie to the S that the probe solved
+# made a different problem, and at one mismatch sample at tt Newton, gmin and source
+# stepping all failed on it; the tie opens at 0.5 us, long before the test step, and
+# carries femtoamps at the op either way.)
 CONTROL = """
-alterparam nodeset_s_level = $solved_s
 reset
 save mon xdut.csa_out xdut.xchannel.vref xdut.xchannel.xreset.s
 tran 50n 105u
 let tie_balance = abs(v(xdut.csa_out)[0] - v(xdut.xchannel.vref)[0])
-if tie_balance > 0.1
-  alterparam nodeset_s_level = 0
-  reset
-  tran 50n 105u
-  let tie_balance = abs(v(xdut.csa_out)[0] - v(xdut.xchannel.vref)[0])
-end
 {report}
 """
 

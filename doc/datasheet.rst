@@ -67,8 +67,9 @@ Ports
    * - VTH
      - analog input
      - baseline plus 30 to 700 mV
-     - discriminator threshold; drive it from a source referenced to VDD, since the
-       baseline follows VDD
+     - discriminator threshold; drive it from a source referenced to VDD, the signal
+       ground (the baseline is VREF_SH, still made towards VSS, so a supply step still
+       moves it against VTH; see "Detector return")
    * - HIT
      - digital output
      - 3.3 V CMOS
@@ -297,48 +298,84 @@ and that of the bias references reach IN through it. The points are the *extract
 channel at tt at its own peaking time (``make plots``), and the lines are the *model* at
 exactly 1 us at every corner (``make model-records``), both on 2026-12-23.
 
-.. list-table:: ENC at 3 pF and 1 nA by contribution (e rms, *extracted*, ``make noise-table``, 2026-12-23)
+.. list-table:: ENC at 3 pF and 1 nA by contribution, at the code that the trim gives at each corner (e rms, *extracted*, ``make noise-table``, 2026-12-24, on commit 0b8ab7d)
    :header-rows: 1
 
    * - Contribution
      - tt
      - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Trim code
+     - 11
+     - 19
+     - 12
+     - 6
    * - Compensation source M4 and its mirror copy MK
-     - 99.9
-     - 111.6
+     - 98.0
+     - 116.8
+     - 118.2
+     - 79.7
    * - Detector dark current (1 nA shot noise)
-     - 84.8
-     - 94.6
+     - 83.8
+     - 93.9
+     - 101.7
+     - 70.9
    * - Krummenacher pair and tail
-     - 73.6
-     - 82.0
-   * - CSA input device
-     - 65.6
-     - 67.7
-   * - CSA cascode, load, follower and bias
-     - 65.7
-     - 69.6
-   * - References and bias currents
-     - 60.1
-     - 64.7
+     - 71.4
+     - 90.9
+     - 89.1
+     - 54.7
+   * - CSA input device (budget 70 at ss_hot)
+     - 66.2
+     - 68.3
+     - 53.4
+     - 70.2
    * - Shaper R1
-     - 35.8
-     - 40.1
+     - 35.3
+     - 39.5
+     - 35.1
+     - 32.0
    * - Replica
-     - 31.3
-     - 34.9
-   * - Shaper R2A, R2B and R3
-     - 26.8
-     - 30.1
-   * - Shaper op-amps
-     - 26.5
-     - 30.1
-   * - DAC and Ik mirrors
-     - 16.0
-     - 18.5
+     - 30.6
+     - 38.5
+     - 37.3
+     - 23.8
+   * - CSA cascode, load, follower and bias (budget 30)
+     - 27.4
+     - 28.8
+     - 21.0
+     - 29.1
+   * - Shaper op-amps (budget 15)
+     - 12.9
+     - 14.6
+     - 12.0
+     - 12.1
+   * - References and bias currents (budget 20)
+     - 12.4
+     - 14.0
+     - 11.9
+     - 11.6
+   * - Shaper R2A, R2B and R3 (budget 15)
+     - 11.5
+     - 12.9
+     - 11.7
+     - 10.4
+   * - DAC and Ik mirrors (budget 8)
+     - 4.7
+     - 6.7
+     - 7.1
+     - 3.0
    * - Total
-     - 196.9
-     - 216.2
+     - 171.8
+     - 199.7
+     - 196.6
+     - 148.8
+
+The budgets are those of the architecture's noise budget, at ss_hot at the trimmed
+code; every group is within its budget there. The ENC misses the aim of 195 e at ss_hot
+by 4.7 e: M4 with MK, the dark current and the Krummenacher pair, which the
+architecture sets, give 175 e of it alone.
 
 The page "Noise contributions" lists every group. The channel peaks between 745 and
 1405 ns over the corners, because its shaping time constants are rhigh times cap_cmim.
@@ -597,7 +634,7 @@ show none. The 1/f term fits to zero except at ff_cold.
 Layout
 ------
 
-The CSA (20,374 um²) and the reset with its capacitor array (51,403 um²) are drawn by
+The CSA (45,775 um²) and the reset with its capacitor array (62,266 um²) are drawn by
 Magic scripts from the kit's device generators and signed off with zero DRC errors, an
 LVS match and capacitance-only extraction.
 

@@ -397,6 +397,18 @@ Train noise read with the channel's own moves
    signoff/rowcharge.toml channel --corner ss_cold`, 2026-12-24, the ratio about zero
    from the bench's post on the same run folder).
 
+Trim probe on a different problem than it solved
+   The clean-clone CI of 3f6b839 failed on one mismatch sample at tt (sample 5): at code
+   11 the trim's direct run missed the balance, and in the probe that followed, the op
+   converged but the transient's own op, with the tie of S moved to the S that the op
+   had solved, failed Newton, gmin and source stepping and came from the transient
+   fallback. Moving the tie made the transient's op a different problem from the one
+   just solved. The probe's transient now keeps the probe's own tie and starting values;
+   the tie opens at 0.5 us, long before the test step, and carries femtoamps at the op
+   either way. The trim at tt then gives 9.85 to 10.16 us over its ten samples, with
+   sample 5 at code 10 and no fallback in any probe (`signoff sim
+   signoff/rowcharge.toml trim --corner tt`, 2026-12-24).
+
 CI over 30 minutes
    The clean-clone CI of 6284972 passed in 1918 s, over the 30 minutes that CI aims
    at; its fault stage alone took 427 s, most of it the channel bench at tt for the

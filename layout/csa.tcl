@@ -381,27 +381,23 @@ gate_stub m11 B C2 IB_CSA
 
 # Load and bias mirrors, all stubs up into C2
 set cy [expr {$c2bot - 11.36}]
-set x [expr {$x0 + 20.32}]
-mos m4 sg13_hv_pmos $x $cy 20 2 16 {conn_gates 1 viasrc 95 viadrn 95}
-bars m4 "ABABABABABABABABA"
-set x [expr {$x + 20.32 + 1.0 + 10.8}]
-mos m7 sg13_hv_pmos $x $cy 20 2 8 {conn_gates 1 viasrc 95 viadrn 95}
-bars m7 "ABABABABA"
-set x [expr {$x + 10.8 + 1.0 + 10.8}]
-mos m12 sg13_hv_pmos $x $cy 20 2 8 {conn_gates 1 viasrc 95 viadrn 95}
-bars m12 "ABABABABA"
-set x [expr {$x + 10.8 + 1.0 + 3.66}]
-mos m8 sg13_hv_pmos $x $cy 20 2 2 {conn_gates 1 viasrc 95 viadrn 95}
-bars m8 "ABA"
-set x [expr {$x + 3.66 + 1.0 + 3.66}]
-mos m21 sg13_hv_pmos $x $cy 20 2 2 {conn_gates 1 viasrc 95 viadrn 95}
-bars m21 "ABA"
-set x [expr {$x + 3.66 + 1.0 + 3.66}]
-mos m22 sg13_hv_pmos $x $cy 20 2 2 {conn_gates 1 viasrc 95 viadrn 95}
-bars m22 "ABA"
-set x [expr {$x + 3.66 + 1.0 + 3.66}]
-mos m24 sg13_hv_pmos $x $cy 20 2 2 {conn_gates 1 viasrc 95 viadrn 95}
-bars m24 "ABA"
+# A row of devices side by side, 1 um apart: each entry is name, half width, W, L,
+# fingers, bar pattern and generator options
+proc mos_row {kind x0 cy specs} {
+    set x $x0
+    set last {}
+    foreach {name half w l nf pattern opts} $specs {
+        set x [expr {$last eq {} ? $x + $half : $x + $last + 1.0 + $half}]
+        mos $name $kind $x $cy $w $l $nf $opts
+        bars $name $pattern
+        set last $half
+    }
+}
+set pmos_opts {conn_gates 1 viasrc 95 viadrn 95}
+mos_row sg13_hv_pmos $x0 $cy [list \
+    m4 20.32 20 2 16 ABABABABABABABABA $pmos_opts  m7 10.8 20 2 8 ABABABABA $pmos_opts \
+    m12 10.8 20 2 8 ABABABABA $pmos_opts  m8 3.66 20 2 2 ABA $pmos_opts \
+    m21 3.66 20 2 2 ABA $pmos_opts  m22 3.66 20 2 2 ABA $pmos_opts  m24 3.66 20 2 2 ABA $pmos_opts]
 
 gate_stub m4 T C2 PBF
 gate_stub m7 T C2 PB
@@ -431,27 +427,15 @@ foreach name {m4 m7 m12 m8 m21 m22 m24} { ring_stub $name T C2 VDD }
 # Follower, cascode and bias of the NMOS side, all stubs down into C3
 set ytop [expr {$cy - 11.36 - 2.0}]
 set cy [expr {$ytop - 6.05}]
-set x [expr {$x0 + 10.93}]
-mos m5 sg13_hv_nmos $x $cy 10 0.45 24 {conn_gates 1 viasrc 90 viadrn 90}
-bars m5 "ABABABABABABABABABABABABA"
-set x [expr {$x + 10.93 + 1.0 + 3.73}]
-mos m3 sg13_hv_nmos $x $cy 10 1 4 {conn_gates 1 viasrc 90 viadrn 90}
-bars m3 "ABABA"
-set x [expr {$x + 3.73 + 1.0 + 1.66}]
-mos m9 sg13_hv_nmos $x $cy 5 1 1 {viasrc 90 viadrn 90}
-bars m9 "AB"
-set x [expr {$x + 1.66 + 1.0 + 3.16}]
-mos m10 sg13_hv_nmos $x $cy 1 4 1 {viagate 0}
-bars m10 "AB"
-set x [expr {$x + 3.16 + 1.0 + 18.49}]
-mos m6 sg13_hv_nmos $x $cy 1 4 8 {conn_gates 1 viagate 0}
-bars m6 "ABABABABA"
-set x [expr {$x + 18.49 + 1.0 + 3.16}]
-mos m23 sg13_hv_nmos $x $cy 1 4 1 {viagate 0}
-bars m23 "AB"
-set x [expr {$x + 3.16 + 1.0 + 3.16}]
-mos m25 sg13_hv_nmos $x $cy 1 4 1 {viagate 0}
-bars m25 "AB"
+mos_row sg13_hv_nmos $x0 $cy {
+    m5 10.93 10 0.45 24 ABABABABABABABABABABABABA {conn_gates 1 viasrc 90 viadrn 90}
+    m3 3.73 10 1 4 ABABA {conn_gates 1 viasrc 90 viadrn 90}
+    m9 1.66 5 1 1 AB {viasrc 90 viadrn 90}
+    m10 3.16 1 4 1 AB {viagate 0}
+    m6 18.49 1 4 8 ABABABABA {conn_gates 1 viagate 0}
+    m23 3.16 1 4 1 AB {viagate 0}
+    m25 3.16 1 4 1 AB {viagate 0}
+}
 
 set c3top [expr {$cy - 6.05}]
 set c3bot [channel C3 $c3top {VDD OUT HIGHZ FOLD NC NB NBF VSS PD NF D2 D10 NM D23}]
@@ -507,45 +491,60 @@ foreach {name side chan} {m2a T C3 m2b B C4 m2c T C4} {
 # with the MIM capacitors above them and the filter resistors at their right
 set c5top [expr {$cy - 1.55}]
 set c5bot [channel C5 $c5top {VDD HIGHZ PBF NC NB NBF VSS}]
-set cy [expr {$c5bot - 6.05}]
-set xg [expr {$x0 + 42.49}]
-set gatecaps {}
-foreach {name side chan} {m13 T C5 m14 B C6 m15 T C6 m16 B C7 m17 T C7} {
-    mos $name sg13_hv_nmos $xg $cy 10 10 8 {conn_gates 1 viasrc 90 viadrn 90}
-    bars $name "ABABABABA"
-    if {$name in {m14 m16}} {
-        set ctop [expr {$cy - 6.05}]
-        set cbot [channel [string map {m14 C6 m16 C7} $name] $ctop {NBF VSS}]
-        set cy [expr {$cbot - 6.05}]
-    } else {
-        set cy [expr {$cy - 12.1 - 1.0}]
+# A stack of gate-capacitor rows of eight 10/10 fingers: each row named in pairs
+# opens a routing channel with the given nets under it; rows named in wells merge
+# their NWell with the row below, because the two wells would sit closer than the
+# NWell space. Returns the rows (name, side, channel) and the top of the last row.
+proc cap_stack {kind xg cy rows pairs railnets {wells {}}} {
+    set caps {}
+    foreach {name side chan} $rows {
+        mos $name $kind $xg $cy 10 10 8 {conn_gates 1 viasrc 90 viadrn 90}
+        bars $name "ABABABABA"
+        if {$name in $wells} {
+            set half [expr {4 * 10.38 + 2.5}]
+            rect nwell [expr {$xg - $half}] [expr {$cy - 7.4}] [expr {$xg + $half}] [expr {$cy - 5.7}]
+        }
+        if {[dict exists $pairs $name]} {
+            set cbot [channel [dict get $pairs $name] [expr {$cy - 6.05}] $railnets]
+            set cy [expr {$cbot - 6.05}]
+        } else {
+            set cy [expr {$cy - 12.1 - 1.0}]
+        }
+        lappend caps $name $side $chan
     }
-    lappend gatecaps $name $side $chan
+    return [list $caps [expr {$cy + 13.1}]]
 }
-set lastcap [expr {$cy + 13.1}]
+set xg [expr {$x0 + 42.49}]
+lassign [cap_stack sg13_hv_nmos $xg [expr {$c5bot - 6.05}] \
+    {m13 T C5 m14 B C6 m15 T C6 m16 B C7 m17 T C7} {m14 C6 m16 C7} {NBF VSS}] gatecaps lastcap
 
 # Sink gate filter: two rhigh chains of eight 46 um segments, both ends at the top
 set rpitch 1.5
 set rx0 [expr {$x0 + 86.7}]
 set used(C5) [list $rx0 [expr {$rx0 + 15 * $rpitch}]]
-set cy [expr {$c5bot - 0.3 - 23.61}]
-for {set k 0} {$k < 16} {incr k} {
-    device r$k rhigh [expr {$rx0 + $k * $rpitch}] $cy {w 0.5 l 46 bar 0 guard 0}
+# One gate filter: sixteen rhigh segments of 46 um in series, Metal2 links alternating
+# between the top and bottom ends, and both ends of the chain taken up at the top to the
+# channel's tracks
+proc filter_chain {prefix rx0 rpitch cy chan first last} {
+    for {set k 0} {$k < 16} {incr k} {
+        device $prefix$k rhigh [expr {$rx0 + $k * $rpitch}] $cy {w 0.5 l 46 bar 0 guard 0}
+    }
+    set pt [expr {$cy + 23.24}]
+    set pb [expr {$cy - 23.24}]
+    for {set k 0} {$k < 15} {incr k} {
+        set xa [expr {$rx0 + $k * $rpitch}]
+        set yp [expr {$k % 2 ? $pt : $pb}]
+        rect metal2 [expr {$xa - 0.18}] [expr {$yp - 0.185}] [expr {$xa + $rpitch + 0.18}] [expr {$yp + 0.185}]
+    }
+    foreach {k net} [list 0 $first 15 $last] {
+        set x [expr {$rx0 + $k * $rpitch}]
+        rect metal2 [expr {$x - 0.18}] [expr {$pt - 0.185}] [expr {$x + 0.18}] [expr {$pt + 0.25}]
+        via via2 $x $pt 0.1 0.1
+        rect metal3 [expr {$x - 0.15}] [expr {$pt - 0.25}] [expr {$x + 0.15}] [expr {$pt + 0.25}]
+        stub $chan $net $x $pt
+    }
 }
-set pt [expr {$cy + 23.24}]
-set pb [expr {$cy - 23.24}]
-for {set k 0} {$k < 15} {incr k} {
-    set xa [expr {$rx0 + $k * $rpitch}]
-    set yp [expr {$k % 2 ? $pt : $pb}]
-    rect metal2 [expr {$xa - 0.18}] [expr {$yp - 0.185}] [expr {$xa + $rpitch + 0.18}] [expr {$yp + 0.185}]
-}
-foreach {k net} {0 NB 15 NBF} {
-    set x [expr {$rx0 + $k * $rpitch}]
-    rect metal2 [expr {$x - 0.18}] [expr {$pt - 0.185}] [expr {$x + 0.18}] [expr {$pt + 0.25}]
-    via via2 $x $pt 0.1 0.1
-    rect metal3 [expr {$x - 0.15}] [expr {$pt - 0.25}] [expr {$x + 0.15}] [expr {$pt + 0.25}]
-    stub C5 $net $x $pt
-}
+filter_chain r $rx0 $rpitch [expr {$c5bot - 0.3 - 23.61}] C5 NB NBF
 
 # MIM capacitors: top plate first, as in the schematic
 proc mim {name cx ytop side top bottom} {
@@ -577,68 +576,30 @@ mim c6 $xc $c5bot 25.8 NC VSS
 set xc [expr {$xc + 13.5 + 2.5 + 11.6}]
 mim c1 $xc $c5bot 22 HIGHZ VDD
 
-foreach {name side chan} $gatecaps {
-    gate_stub $name $side $chan NBF
-    foreach at {0.05 0.35 0.65 0.95} {
-        bar_stub $name A $chan VSS $at
-        bar_stub $name B $chan VSS [expr {$at + 0.1}]
+# The stubs of a gate-capacitor stack: gates to the filtered net, both bars and the
+# ring to the rail
+proc cap_stubs {caps gate rail} {
+    foreach {name side chan} $caps {
+        gate_stub $name $side $chan $gate
+        foreach at {0.05 0.35 0.65 0.95} {
+            bar_stub $name A $chan $rail $at
+            bar_stub $name B $chan $rail [expr {$at + 0.1}]
+        }
+        ring_stub $name $side $chan $rail
     }
-    ring_stub $name $side $chan VSS
 }
+cap_stubs $gatecaps NBF VSS
 
 # Load gate filter: the 40 fingers of M17 to M20 in five PMOS rows of eight,
 # with a third rhigh chain of sixteen 46 um segments at their right
 set c8top [expr {$lastcap - 6.05}]
 set c8bot [channel C8 $c8top {VDD PD PBF}]
 set used(C8) [list $rx0 [expr {$rx0 + 15 * $rpitch}]]
-set cy [expr {$c8bot - 6.05}]
-set loadcaps {}
-foreach {name side chan} {p17 T C8 p18 B C9 p19 T C9 p20 B C10 p21 T C10} {
-    mos $name sg13_hv_pmos $xg $cy 10 10 8 {conn_gates 1 viasrc 90 viadrn 90}
-    bars $name "ABABABABA"
-    if {$name in {p17 p19}} {
-        # Merge the well with the row below, because the two wells would sit
-        # closer than the NWell space
-        set half [expr {4 * 10.38 + 2.5}]
-        rect nwell [expr {$xg - $half}] [expr {$cy - 7.4}] [expr {$xg + $half}] [expr {$cy - 5.7}]
-    }
-    if {$name in {p18 p20}} {
-        set ctop [expr {$cy - 6.05}]
-        set cbot [channel [string map {p18 C9 p20 C10} $name] $ctop {PBF VDD}]
-        set cy [expr {$cbot - 6.05}]
-    } else {
-        set cy [expr {$cy - 12.1 - 1.0}]
-    }
-    lappend loadcaps $name $side $chan
-}
-set lastload [expr {$cy + 13.1}]
-foreach {name side chan} $loadcaps {
-    gate_stub $name $side $chan PBF
-    foreach at {0.05 0.35 0.65 0.95} {
-        bar_stub $name A $chan VDD $at
-        bar_stub $name B $chan VDD [expr {$at + 0.1}]
-    }
-    ring_stub $name $side $chan VDD
-}
+lassign [cap_stack sg13_hv_pmos $xg [expr {$c8bot - 6.05}] \
+    {p17 T C8 p18 B C9 p19 T C9 p20 B C10 p21 T C10} {p18 C9 p20 C10} {PBF VDD} {p17 p19}] loadcaps lastload
+cap_stubs $loadcaps PBF VDD
 
-set cy [expr {$c8bot - 0.3 - 23.61}]
-for {set k 0} {$k < 16} {incr k} {
-    device rf$k rhigh [expr {$rx0 + $k * $rpitch}] $cy {w 0.5 l 46 bar 0 guard 0}
-}
-set pt [expr {$cy + 23.24}]
-set pb [expr {$cy - 23.24}]
-for {set k 0} {$k < 15} {incr k} {
-    set xa [expr {$rx0 + $k * $rpitch}]
-    set yp [expr {$k % 2 ? $pt : $pb}]
-    rect metal2 [expr {$xa - 0.18}] [expr {$yp - 0.185}] [expr {$xa + $rpitch + 0.18}] [expr {$yp + 0.185}]
-}
-foreach {k net} {0 PD 15 PBF} {
-    set x [expr {$rx0 + $k * $rpitch}]
-    rect metal2 [expr {$x - 0.18}] [expr {$pt - 0.185}] [expr {$x + 0.18}] [expr {$pt + 0.25}]
-    via via2 $x $pt 0.1 0.1
-    rect metal3 [expr {$x - 0.15}] [expr {$pt - 0.25}] [expr {$x + 0.15}] [expr {$pt + 0.25}]
-    stub C8 $net $x $pt
-}
+filter_chain rf $rx0 $rpitch [expr {$c8bot - 0.3 - 23.61}] C8 PD PBF
 
 # Degeneration resistors: one row of 42 rppd units of 67.6 um (rppd for its
 # tenth of rhigh's 1/f noise) under the load gate capacitors, each parallel

@@ -118,7 +118,7 @@ batch mode.
 | TEST | analog input | DC level with steps of 20 to 300 mV | test charge through Cinj (20 mV is 1 fC); drive it from a source referenced to VDD |
 | IREF | current input | 5 uA into the macro | reference for every bias and the DAC |
 | TRIM[4:0] | digital input | 3.3 V CMOS | DAC code, TRIM[4] is the MSB |
-| VTH | analog input | baseline plus 30 to 700 mV | discriminator threshold; drive it from a source referenced to VDD, since the baseline follows VDD |
+| VTH | analog input | baseline plus 30 to 700 mV | discriminator threshold; drive it from a source referenced to VDD, the signal ground (the baseline is VREF_SH, which is still made towards VSS, so a supply step still moves it against VTH; see Results) |
 | HIT | digital output | 3.3 V CMOS | high while SHAPER_OUT is above VTH |
 | MON_EN | digital input | 3.3 V CMOS | turns the monitor buffer on for trim and test |
 | MON | analog output | 10 pF pad load | buffered CSA_OUT |
@@ -180,7 +180,7 @@ dummies at the row ends.
 
 | Leaf | Area | Plot |
 |---|---|---|
-| CSA | 20,374 um² | `doc/layout_csa.png` |
+| CSA | 45,775 um² | `doc/layout_csa.png` |
 | Reset | 62,266 um² | `doc/layout_reset.png` |
 
 `signoff/core.toml` signs off the drawn core: DRC, LVS, extraction with capacitance
