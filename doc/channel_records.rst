@@ -9,8 +9,9 @@ runs of the whole channel that show both, the noise contributions behind the ENC
 the runs behind the datasheet plots, and the quick channel run. Every run simulates the
 CSA and reset leaves extracted (``build/merged``) and the other leaves as schematics,
 with 3 pF of detector capacitance, 1 nA of dark current and code 12 unless a section
-says otherwise. All runs were made on 2026-12-23 while other simulations shared the
-machine, so the wall times are only a guide.
+says otherwise. The runs were made on 2026-12-23, before the CSA and bias changes of
+2026-12-24, except those whose section names a later date; other simulations shared
+the machine, so the wall times are only a guide.
 
 Every bench of this page except the channel and the linearity bench is in the
 configuration ``records/records.toml``, which holds the library, cells and spice
@@ -30,8 +31,18 @@ which runs ``signoff sim signoff/rowcharge.toml channel --corner tt --out
 build/signoff/channel`` and prints each part of the run as it starts::
 
    channel: operating point
+   channel: noise of the dark current
    channel: 3 fC calibration to 20 us
    channel: event train to 380 us
+   channel: event train without noise to 380 us
+
+The bench as it stands (2026-12-24) calibrates on a 3 fC event without noise, holds the
+train's noise draws for 80 ns under an 80 ns maximum step, and runs the train again
+without noise at a 100 ns step, for the check of the train's noise; at tt it takes
+3 min 8 s and gives a peaking time of 992.8 ns, 40.56 mV/fC, no hit error and a noise
+ratio of 0.99 (``signoff sim signoff/rowcharge.toml channel --corner tt``, 2026-12-24;
+the design notes, "CI over 30 minutes", say why). The rest of this section records the
+change of 2026-12-23 on the circuit of that day.
 
 The event train used to run with a 5 ns print step, which also limited every step of
 its 380 us to 5 ns. It now runs with a 20 ns maximum step, and the detector's shot noise
@@ -79,63 +90,74 @@ build/signoff/rec_channel_ff_cold``).
 Noise contributions
 -------------------
 
-You write the table of noise contributions at tt and ss_hot with:
+You write the table of noise contributions at every corner, each at the code that the
+trim gives there, with:
 
 .. code-block:: sh
 
    make noise-table
 
-which runs the noise_table bench (``benches/noise_table.spice``) and the enc bench at
-each corner and writes the generated page "Noise contributions".
-The noise_table bench is the enc deck with ngspice's per-device densities written out
+which runs the enc bench at each corner (its trim step, then the noise_table deck at
+that code) and writes the generated page "Noise contributions".
+The noise_table deck is the enc deck with ngspice's per-device densities written out
 (``noise ... 1``, the pts_per_summary argument). ``rowcharge/noise_table.py`` groups
 every device by its block and, in the CSA and reset, by its role. A merged device of the
 extraction is matched to the schematic device with the same gate and channel nets. The
 groups must add up to the total spectrum within 0.1 %, and a device that matches no role
-stops the table. Each bench run takes about 36 s.
+stops the table. The four corners take about 2 minutes with two at a time.
 
-.. list-table:: Largest contributions and totals (e rms)
+.. list-table:: Largest contributions and totals (e rms, ``make noise-table``, 2026-12-24, on commit 0b8ab7d)
    :header-rows: 1
 
    * - Group
-     - tt
-     - ss_hot
+     - tt (code 11)
+     - ss_hot (code 19)
+     - ss_cold (code 12)
+     - ff_cold (code 6)
    * - M4 and MK
-     - 99.9
-     - 111.6
+     - 98.0
+     - 116.8
+     - 118.2
+     - 79.7
    * - Detector dark current
-     - 84.8
-     - 94.6
+     - 83.8
+     - 93.9
+     - 101.7
+     - 70.9
    * - Krummenacher pair and tail
-     - 73.6
-     - 82.0
+     - 71.4
+     - 90.9
+     - 89.1
+     - 54.7
    * - CSA input device
-     - 65.6
-     - 67.7
+     - 66.2
+     - 68.3
+     - 53.4
+     - 70.2
    * - CSA other devices
-     - 65.7
-     - 69.6
+     - 27.4
+     - 28.8
+     - 21.0
+     - 29.1
    * - References and bias
-     - 60.1
-     - 64.7
-   * - Total
-     - 196.9
-     - 216.2
-   * - enc bench (enc_e)
-     - 196.9
-     - 216.2
+     - 12.4
+     - 14.0
+     - 11.9
+     - 11.6
+   * - Total, and the enc bench's enc_e
+     - 171.8
+     - 199.7
+     - 196.6
+     - 148.8
 
-The groups add up to the enc bench's figure. The ENC at 3 pF is 196.9 e at tt and
-216.2 e at ss_hot, inside the specification's 300 e and 3.8 e inside its 220 e stretch
-goal at ss_hot. An earlier run of this table found that the enc bench left out the dark
-current's shot noise (the design notes say why), and the detector model was mended.
-
-Within M4 and MK, the mirror copy MK alone gives 68 e at tt (12 % of the noise power,
-the most of any transistor), and the four devices of M4's stack give 73 e together. The
-references and bias give 60 to 65 e, against the 20 e of the budget in the
-architecture's section "Budgets". Most of it comes from the diode of the bias block's
-NMOS mirror (M2 of the bias schematic, 47 e). It grows with the detector capacitance
-(38 e at 0 pF, 117 e at 10 pF), so it enters as series noise at the input.
+The groups add up to the enc bench's figure. At ss_hot the ENC is 199.7 e at code 19,
+inside the specification's 300 e and its 220 e stretch goal, and 4.7 e over the aim of
+195 e. On 2026-12-23, at code 12, the CSA's other devices gave 65.7 and 69.6 e at tt and
+ss_hot, and the references and bias 60.1 and 64.7 e, most of it from the bias block's
+NMOS diode M2; the design notes ("Excess noise of the sink, load and their biases" and
+"Bias noise through VREF_SH's low frequencies") say how both came down. M4 with its
+mirror copy MK, the dark current and the Krummenacher pair, which the architecture
+sets, now give 175 e of the 199.7 e at ss_hot.
 
 Count-rate limit
 ----------------

@@ -17,7 +17,11 @@ Every figure on this page says where it comes from: *extracted* figures simulate
 and reset as drawn and extracted (capacitance only) with the other blocks as
 schematics, *schematic* figures simulate schematics only, and *model* figures come from
 the Python model whose parameters are fitted to block simulations at the same corner.
-The ENC is an estimate from ngspice's .noise. The runs are named beside each table.
+The ENC is an estimate from ngspice's .noise. The runs are named beside each table. The
+plots and records dated 2026-12-23 (shaper pulses, ENC against detector capacitance,
+tau_f against code, count rate, power-up, line spectrum, the model's parameters and
+records) were made before the CSA and bias changes of 2026-12-24 and were not run
+again; the tables of electrical characteristics and noise are of the circuit as built.
 
 Block diagram
 -------------
@@ -120,14 +124,15 @@ Electrical characteristics
 The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 70 C), ss_cold (3.0 V, 0 C) and
 ff_cold (3.6 V, 0 C), with the kit's worst-case passives at ss and best-case passives
 at ff. Every figure is *extracted* unless the source column says otherwise, with 3 pF
-of detector capacitance, 1 nA of dark current and code 12. The runs are:
+of detector capacitance, 1 nA of dark current and code 12, except the ENC, taken at the
+code that the trim gives at each corner. The runs are:
 
-- CI: ``.ci/run`` on a clean clone of commit e7a76be, 2026-12-23, which ended SIGNOFF
-  PASS on both configurations. Its ENC and model rows (enc, model) agree with the
-  separate runs ``signoff sim signoff/rowcharge.toml enc --corner
-  tt,ss_hot,ss_cold,ff_cold`` and ``make model-records`` of the same day.
+- CI: ``.ci/run`` on a clean clone of commit a12b18a, 2026-12-24, which ended SIGNOFF
+  PASS on both configurations in 1146 s on 8 cores. Its ENC figures equal those of
+  ``make noise-table`` on 0b8ab7d the same day (the same circuit).
 - model: ``make model-records``, 2026-12-23, for the figures that the sign-off run does
-  not print (baseline level, discriminator, the model's parameters and records).
+  not print (discriminator, the model's parameters and records); these
+  were taken before the CSA, bias and bench changes of 2026-12-24 and not run again.
 
 .. list-table::
    :header-rows: 1
@@ -139,89 +144,89 @@ of detector capacitance, 1 nA of dark current and code 12. The runs are:
      - ss_cold
      - ff_cold
      - Source
-   * - ENC at 3 pF, 1 nA, own peaking (e rms)
+   * - ENC at 3 pF, 1 nA, own peaking, trimmed code (e rms)
      - at most 300
-     - 196.9
-     - 216.2
-     - 215.0
-     - 179.9
+     - 171.8 (code 11)
+     - 199.7 (code 19)
+     - 196.6 (code 12)
+     - 148.8 (code 6)
      - CI
    * - ENC at 3 pF, 1 nA, exactly 1 us (e rms)
      -
-     - 199.1
-     - 208.7
-     - 196.0
-     - 193.3
+     - 178.2
+     - 182.4
+     - 175.3
+     - 175.8
      - CI (model bench)
    * - Peaking time (ns)
      - 900 to 1100 at tt
-     - 1001
-     - 1228
-     - 1405
-     - 745
+     - 993
+     - 1220
+     - 1382
+     - 742
      - CI
    * - Gain at SHAPER_OUT (mV/fC)
      -
-     - 39.3
-     - 35.8
-     - 36.0
-     - 43.5
+     - 40.6
+     - 36.9
+     - 37.2
+     - 44.8
      - CI
    * - Linearity, 1 to 15 fC (%)
      - at most 1
-     - 0.29
-     - 0.35
-     - 0.56
-     - 0.17
+     - 0.28
+     - 0.32
+     - 0.59
+     - 0.11
      - CI
    * - Baseline shift, 0 to 5 nA (mV)
      - at most 10
-     - 0.28
-     - 0.49
-     - 1.99
-     - 0.88
+     - 0.29
+     - 0.50
+     - 0.26
+     - 0.31
      - CI
-   * - SHAPER_OUT baseline (V)
+   * - SHAPER_OUT baseline at 0 nA (V)
      -
-     - 1.400
-     - 1.550
-     - 1.531
-     - 1.256
-     - model
+     - 1.395
+     - 1.545
+     - 1.527
+     - 1.251
+     - CI (baseline bench)
    * - tau_f at code 12, untrimmed (us)
      -
-     - 9.94
-     - 12.50
-     - 10.02
-     - 8.09
+     - 9.81
+     - 12.36
+     - 9.89
+     - 8.00
      - CI
    * - tau_f after trim (us), code
      - 9.4 to 10.6
-     - 9.94, 12
-     - 9.90, 20
-     - 10.02, 12
-     - 10.09, 6
+     - 10.15, 11
+     - 10.04, 19
+     - 9.89, 12
+     - 9.98, 6
      - CI
    * - CSA phase margin at 0, 5 and 10 pF (deg)
      - at least 50
-     - 66.8, 86.7, 89.3
-     - 65.7, 86.4, 89.2
-     - 65.7, 86.2, 89.0
-     - 67.9, 87.2, 89.6
+     - 65.2, 81.9, 85.4
+     - 64.8, 81.8, 85.3
+     - 64.6, 81.5, 85.1
+     - 65.6, 82.2, 85.7
      - CI
    * - Shaper phase margin, smaller loop (deg)
      - at least 50
-     - 77.1
-     - 77.9
+     - 78.5
+     - 78.9
+     - 79.0
      - 78.0
-     - 75.9
      - CI
    * - CSA_OUT undershoot after 15 fC (%)
      - at most 10
-     - 0.72
-     - 0.48
-     - 0.54
-     - 1.06
+     - 1.09
+     - 0.75
+     - 0.90
+     - 1.54
      - CI
    * - Hit errors over the event train, noise on
      - 0
@@ -232,7 +237,7 @@ of detector capacitance, 1 nA of dark current and code 12. The runs are:
      - CI
    * - Power, MON_EN low (mW)
      - at most 1.6 at tt
-     - 0.970
+     - 1.374
      -
      -
      -
@@ -250,34 +255,41 @@ of detector capacitance, 1 nA of dark current and code 12. The runs are:
      - 3.4, 6.8
      - 3.1, 6.1
      - 3.4, 6.7
-     - model bench (schematic discriminator)
-   * - Supply rejection, detector to VDD (e/mV)
+     - model bench, 2026-12-23 (schematic discriminator)
+   * - VDD step, detector returned to VDD (e/mV)
      -
-     - 882
-     - 943
-     - 942
-     - 822
+     - 589
+     - 622
+     - 622
+     - 557
      - CI
-   * - Supply rejection, detector to VSS (e/mV)
+   * - VDD step, detector returned to VSS (e/mV)
      -
-     - 19,693
-     - 19,692
-     - 19,706
-     - 19,342
+     - 19,121
+     - 19,374
+     - 19,372
+     - 18,510
+     - CI
+   * - VSS step, detector returned to VDD (e/mV)
+     -
+     - -592
+     - -626
+     - -626
+     - -558
      - CI
    * - Model peak against transistors, worse of 3 and 15 fC (%)
      - within 3
-     - -0.14
-     - -0.16
+     - -0.15
      - -0.10
-     - -0.22
+     - -0.05
+     - -0.16
      - CI (model bench)
 
-With mismatch (ten fixed-seed samples at tt, CI), tau_f after trim lies between 9.83
-and 10.16 us, the baseline shift between 0.02 and 5.76 mV and the linearity error
-between 0.15 and 0.39 %. Over 30 samples the untrimmed tau_f at code 12 has a sigma of
-4.83 % of its mean, and the DAC's step from code 15 to 16 lies between 0.75 and 1.33
-units (a sigma of 0.133 units).
+With mismatch (ten fixed-seed samples at tt, CI), tau_f after trim lies between 9.85
+and 10.16 us, the baseline shift between 0.03 and 3.98 mV and the linearity error
+between 0.19 and 0.36 %. Over 30 samples the untrimmed tau_f at code 12 has a sigma of
+4.57 % of its mean, and the DAC's step from code 15 to 16 lies between 0.76 and 1.27
+units (a sigma of 0.127 units).
 
 Shaper pulses
 ~~~~~~~~~~~~~
@@ -377,10 +389,10 @@ code; every group is within its budget there. The ENC misses the aim of 195 e at
 by 4.7 e: M4 with MK, the dark current and the Krummenacher pair, which the
 architecture sets, give 175 e of it alone.
 
-The page "Noise contributions" lists every group. The channel peaks between 745 and
-1405 ns over the corners, because its shaping time constants are rhigh times cap_cmim.
+The page "Noise contributions" lists every group. The channel peaks between 742 and
+1382 ns over the corners, because its shaping time constants are rhigh times cap_cmim.
 The model, with the shaper's time constants scaled alike to peak at exactly 1 us, gives
-193 to 209 e at every corner.
+175 to 182 e at every corner (CI of a12b18a).
 
 Application rules
 -----------------
@@ -390,9 +402,12 @@ Detector return
 
 The input device's source is VDD, so IN sits at VDD minus the device's VSG and follows
 VDD. Return the detector's bias filter and guard to VDD, and drive TEST from a source
-referenced to VDD. A 10 mV step on VDD with a 20 ns edge then reads as 822 to 943 e per
-mV at SHAPER_OUT. With the detector returned to VSS it reads as about 19,700 e per mV
-and saturates the shaper, so that return is not allowed.
+referenced to VDD. A 10 mV step on VDD with a 20 ns edge then reads as 557 to 622 e per
+mV at SHAPER_OUT against VTH, and a step of VSS as -558 to -626 e per mV (CI of
+a12b18a), mostly because VREF and VREF_SH are still made towards VSS; the design aims
+at under 100 e per mV and the figure stands open. With the detector returned to VSS a
+VDD step reads as 18,500 to 19,400 e per mV and saturates the shaper, so that return
+is not allowed.
 
 Threshold
 ~~~~~~~~~

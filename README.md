@@ -29,40 +29,50 @@ schematics with estimated wire loads. `doc/datasheet.rst` is the user guide, wit
 figure at every corner, the application rules, the trim procedure, the noise
 contributions, the line spectrum, the count rate and the model. The table below is its
 summary. The figures are extracted and come from `.ci/run` on a clean clone of commit
-e7a76be (2026-12-23, 1652 s on 8 cores), whose `signoff run` ended SIGNOFF PASS on both
+a12b18a (2026-12-24, 1146 s on 8 cores), whose `signoff run` ended SIGNOFF PASS on both
 `signoff/core.toml` and `signoff/rowcharge.toml`; the model's rows come from its model
-bench in that run. The figures other than the ENC and the model's also equal those of
-the clean-clone run of e080295 before it. That earlier run's ENC left out the dark
-current's shot noise, because the detector model's noise resistor was silent in .noise
-(the design notes say how it was found and mended).
+bench in that run. The ENC is taken at the code that the trim gives at each corner
+(in brackets), and is an estimate from .noise; its contributions by group are in
+`doc/noise_table.rst` (`make noise-table`, 2026-12-24, on commit 0b8ab7d, the same
+circuit), and every group is within the architecture's noise budget at ss_hot.
 Corners: tt (3.3 V, 27 C), ss_hot (3.0 V, 70 C), ss_cold (3.0 V, 0 C), ff_cold (3.6 V,
-0 C), with the kit's worst and best passives at ss and ff. The ENC is an estimate from
-.noise.
+0 C), with the kit's worst and best passives at ss and ff.
 
 | Row | Specification's limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| ENC at 3 pF, 1 us, 1 nA (e rms) | at most 300 (stretch 220) | 196.9 | 216.2 | 215.0 | 179.9 | enc |
-| ENC at exactly 1 us, model (e rms) | reported | 199.1 | 208.7 | 196.0 | 193.3 | model |
-| Discharge time constant after trim (us) | 9.4 to 10.6 | 9.94 (code 12) | 9.90 (code 20) | 10.02 (code 12) | 10.09 (code 6) | trim |
-| Time constant at code 12, untrimmed (us) | reported | 9.94 | 12.50 | 10.02 | 8.09 | trim |
-| Baseline shift, 0 to 5 nA (mV) | at most 10 | 0.28 | 0.49 | 1.99 | 0.88 | baseline |
-| Linearity, 1 to 15 fC (%) | at most 1 | 0.29 | 0.35 | 0.56 | 0.17 | linearity |
-| CSA phase margin at 0 / 5 / 10 pF (deg) | at least 50 | 66.8 / 86.7 / 89.3 | 65.7 / 86.4 / 89.2 | 65.7 / 86.2 / 89.0 | 67.9 / 87.2 / 89.6 | csa_loop |
-| Core phase margin at 0 / 5 / 10 pF (deg) | at least 50 | 68.7 / 85.3 / 88.5 | 68.1 / 84.8 / 88.2 | 68.0 / 84.6 / 88.0 | 69.5 / 85.8 / 88.8 | core_loop |
-| Shaper phase margin, smaller stage (deg) | at least 50 | 77.1 | 77.9 | 78.0 | 75.9 | shaper_loop |
-| Reset undershoot after 15 fC (%) | at most 10 | 0.72 | 0.48 | 0.54 | 1.06 | reset_loop |
-| Power, MON_EN low (mW) | at most 1.6 (tt) | 0.970 | | | | power |
-| Peaking time (ns) | 900 to 1100 (tt) | 1001 | 1228 | 1405 | 745 | channel |
-| Gain at SHAPER_OUT (mV/fC) | reported | 39.3 | 35.8 | 36.0 | 43.5 | channel |
+| ENC at 3 pF, own peaking, 1 nA, trimmed code (e rms) | at most 300 (stretch 220) | 171.8 (11) | 199.7 (19) | 196.6 (12) | 148.8 (6) | enc |
+| ENC at exactly 1 us, model (e rms) | reported | 178.2 | 182.4 | 175.3 | 175.8 | model |
+| Discharge time constant after trim (us) | 9.4 to 10.6 | 10.15 (code 11) | 10.04 (code 19) | 9.89 (code 12) | 9.98 (code 6) | trim |
+| Time constant at code 12, untrimmed (us) | reported | 9.81 | 12.36 | 9.89 | 8.00 | trim |
+| Baseline shift, 0 to 5 nA (mV) | at most 10 | 0.29 | 0.50 | 0.26 | 0.31 | baseline |
+| Linearity, 1 to 15 fC (%) | at most 1 | 0.28 | 0.32 | 0.59 | 0.11 | linearity |
+| CSA phase margin at 0 / 5 / 10 pF (deg) | at least 50 | 65.2 / 81.9 / 85.4 | 64.8 / 81.8 / 85.3 | 64.6 / 81.5 / 85.1 | 65.6 / 82.2 / 85.7 | csa_loop |
+| Core phase margin at 0 / 5 / 10 pF (deg) | at least 50 | 65.5 / 82.0 / 85.5 | 65.1 / 81.9 / 85.3 | 64.9 / 81.6 / 85.1 | 65.9 / 82.3 / 85.7 | core_loop |
+| Shaper phase margin, smaller stage (deg) | at least 50 | 78.5 | 78.9 | 79.0 | 78.0 | shaper_loop |
+| Reset undershoot after 15 fC (%) | at most 10 | 1.09 | 0.75 | 0.90 | 1.54 | reset_loop |
+| Power, MON_EN low (mW) | at most 1.6 (tt) | 1.374 | | | | power |
+| Peaking time (ns) | 900 to 1100 (tt) | 993 | 1220 | 1382 | 742 | channel |
+| Gain at SHAPER_OUT (mV/fC) | reported | 40.6 | 36.9 | 37.2 | 44.8 | channel |
 | Hit errors over the event train, noise on | 0 | 0 | 0 | 0 | 0 | channel |
+| Train noise against .noise (ratio) | within 30 % (bench) | 0.99 | 0.99 | 0.99 | 0.98 | channel |
 | DAC step from code 15 to 16 (units) | at least 0 | 1.006 | 1.004 | 1.008 | 1.007 | dac_step |
-| Supply rejection, detector to VDD (e/mV) | reported | 882 | 943 | 942 | 822 | supply |
-| Model shaper peak against transistors (%) | within 3 | -0.14 | -0.16 | -0.10 | -0.22 | model |
+| VDD step, detector to VDD (e/mV) | reported (aim under 100) | 589 | 622 | 622 | 557 | supply |
+| VDD step, detector to VSS (e/mV) | reported | 19,121 | 19,374 | 19,372 | 18,510 | supply |
+| VSS step, detector to VDD (e/mV) | reported (aim under 100) | -592 | -626 | -626 | -558 | supply |
+| Model shaper peak against transistors (%) | within 3 | -0.15 | -0.10 | -0.05 | -0.16 | model |
 
-Mismatch samples at tt (fixed seeds, extracted core): time constant after trim 9.83 to
-10.16 us (ten), baseline shift 0.02 to 5.76 mV (ten), linearity 0.15 to 0.39 % (ten),
-DAC step 0.75 to 1.33 units with a sigma of 0.133 units (30, so 0.39 units of margin at
-4.5 sigma), and the untrimmed time constant at code 12 has a sigma of 4.83 % of its mean
+The ENC's aim of 195 e at ss_hot and the supply aim of 100 e/mV are not met and stand
+in `signoff/pending` with their best figures (the design notes give the attempts).
+Against the landing of 2026-12-23 (CI of e7a76be, ENC at code 12), the ENC at ss_hot
+fell from 216.2 e at code 12 (225.7 e at its trimmed code 20) to 199.7 e at code 19,
+and the VDD step with the detector on VDD from 822 to 943 e/mV to 557 to 622 e/mV; the
+power rose from 0.970 to 1.374 mW (within its 1.6 mW; where the extra 122 uA flows
+was not broken down).
+
+Mismatch samples at tt (fixed seeds, extracted core): time constant after trim 9.85 to
+10.16 us (ten), baseline shift 0.03 to 3.98 mV (ten), linearity 0.19 to 0.36 % (ten),
+DAC step 0.76 to 1.27 units with a sigma of 0.127 units (30, so 0.43 units of margin at
+4.5 sigma), and the untrimmed time constant at code 12 has a sigma of 4.57 % of its mean
 (30 samples).
 
 The records too long for CI are in `doc/crossings.rst` (every block's bench at the
@@ -70,7 +80,9 @@ crossings of process, supply, temperature and passives, and M4's headroom in the
 channel), `doc/trim_records.rst` (the trim with mismatch at ss_hot and ff_cold, a live
 code change, and the trim with live code changes) and `doc/channel_records.rst` (the
 noise contributions, the channel above its count-rate limit, the power-up, and the runs
-behind the plots).
+behind the plots). Except the noise contributions (2026-12-24), those records and the
+plots were made on 2026-12-23, before the CSA and bias changes of 2026-12-24, and have
+not been run again.
 
 ## Commands
 
