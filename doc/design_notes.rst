@@ -360,7 +360,10 @@ Operating points without stepping
    of ``make build/nodeset/channel.spice`` now take 13 s against 61 s with no stepping at
    any corner, and at ss_cold the enc bench takes 1 minute 50 s against 1094 s in the
    clean-clone CI of 16c1dd1, with no stepping in any of its runs (`signoff sim
-   signoff/rowcharge.toml enc --corner ss_cold`, 2026-12-24).
+   signoff/rowcharge.toml enc --corner ss_cold`, 2026-12-24). The landing CI of 8b99e91
+   had failed on exactly this: at ss_cold the trim and enc probes at code 11 took their
+   op from the transient fallback (reproduced here with `signoff sim
+   signoff/rowcharge.toml trim --corner ss_cold` on that commit).
 
 Channel train limited by its noise draws
    The event train ran 380 us at 5 ns steps and took 18 minutes at tt. A 20 ns maximum
