@@ -4,7 +4,7 @@ rowcharge datasheet
 rowcharge is a one-channel photon-counting readout for a pixel of a CdZnTe X-ray
 sensor, on IHP SG13G2 with the 3.3 V devices. It integrates the electrons collected on
 the pixel anode in a charge-sensitive amplifier (CSA), shapes the step with a CR-RC²
-shaper that peaks about 1 us after the charge arrives, and compares the pulse with a
+shaper that peaks, at tt, about 1 us after the charge arrives, and compares the pulse with a
 threshold that you set on a pin. HIT is high while the pulse is above the threshold.
 
 A Krummenacher reset discharges the CSA with a time constant tau_f of 10 us, which you
@@ -112,8 +112,8 @@ Operating conditions
      - 1 to 15 fC
      - linear within 1 %, 15 fC is about 430 keV in CdZnTe
    * - Mean signal current
-     - at most 0.69 nA
-     - see "Count rate"
+     - at most Ik/2 at the trimmed code
+     - 0.69 nA at code 12, 0.55 nA at code 6; see "Count rate"
    * - VTH
      - baseline plus 30 to 700 mV
      - see "Threshold"
@@ -255,7 +255,7 @@ code that the trim gives at each corner. The runs are:
      - 3.4, 6.8
      - 3.1, 6.1
      - 3.4, 6.7
-     - model bench, 2026-12-23 (schematic discriminator)
+     - model bench, 2026-12-23 (schematic discriminator, VTH on the baseline)
    * - VDD step, detector returned to VDD (e/mV)
      -
      - 589
@@ -412,23 +412,33 @@ is not allowed.
 Threshold
 ~~~~~~~~~
 
-Set VTH between the baseline plus 30 mV and the baseline plus 700 mV. The
-discriminator trips 3 to 3.4 mV above VTH and releases 6 to 7 mV below its trip point,
-so a threshold closer than 30 mV to the baseline puts the release point within the
-comparator's offset and the noise. The baseline moves with temperature by about
-0.24 mV/K (1.3938 V at 0 C and 1.4109 V at 70 C at tt with 0 nA, *extracted*,
-``signoff sim signoff/rowcharge.toml baseline --corner tt --samples 0 --at temp=0,70``,
+Set VTH between the baseline plus 30 mV and the baseline plus 700 mV. With VTH near the
+baseline and SHAPER_OUT crossing it at about 2 mV/us (*model* bench, ``make
+model-records``, 2026-12-23, schematic discriminator), the discriminator trips 3 to
+3.4 mV above VTH and releases 6 to 7 mV below its trip point, so a threshold closer
+than 30 mV to the baseline puts the release point within the comparator's offset and
+the noise. Both the offset and the hysteresis fall towards the top of the VTH range, so
+a high threshold for an energy bin should not count on the hysteresis above. This page
+gives no figure there: no run of the project records the trip points at that level (at
+VTH of 2.1 V the discriminator's block bench of the page "Crossings" checks only that
+the hysteresis is positive and that HIT answers within 500 ns). The baseline moves with
+temperature by about 0.24 mV/K (1.3938 V at 0 C and 1.4109 V at 70 C at tt with 0 nA,
+*extracted*, ``signoff sim signoff/rowcharge.toml baseline --corner tt --samples 0 --at temp=0,70``,
 2026-12-23), so set VTH from a measured baseline at the operating temperature. With the
 gain of the table, 30 mV is 0.7 to 0.85 fC (about 20 to 25 keV in CdZnTe).
 
 Count rate
 ~~~~~~~~~~
 
-The Krummenacher pair returns at most Ik/2 of mean signal current, 0.69 nA at code 12
-at every corner (*model*). The servo follows a rise of CSA_OUT at 1/20 of its fall rate
-only, so a mean signal current above that walks CSA_OUT to its rail and the channel
-stops counting. Keep the mean signal current below 0.69 nA, which is 46 kcps of 15 fC
-events, 345 kcps of 2 fC events or 332 kcps of the Am-241 line (59.54 keV).
+The Krummenacher pair returns at most Ik/2 of mean signal current, at the code that the
+channel is trimmed to. Ik = Iu (18 + code), so the limit scales with 18 + code: 0.69 nA
+at code 12 at every corner (*model*, ``make model-records``, 2026-12-23, Ik of 1.37 to
+1.39 nA), and by that law 0.55 nA at code 6 and 0.85 nA at code 19. The servo follows a
+rise of CSA_OUT at 1/20 of its fall rate only, so a mean signal current above that walks
+CSA_OUT to its rail and the channel stops counting. Keep the mean signal current below
+Ik/2 of the trimmed code. At code 12 that is 46 kcps of 15 fC events, 345 kcps of 2 fC
+events or 332 kcps of the Am-241 line (59.54 keV); the rates below are also those of
+code 12.
 
 .. image:: model_rate_tt.png
 
@@ -439,7 +449,8 @@ trains simulated through the model. Near the limit they count less than the form
 (154 against 184 kcps for 2 fC at tt), because the tails of close pulses add.
 
 A transistor run at tt (*extracted*, ``make rate-limit``, 2026-12-23) applied forty
-15 fC events at 10 us spacing (1.5 nA of mean signal current, twice the limit).
+15 fC events at 10 us spacing at code 12 (1.5 nA of mean signal current, twice the
+limit at that code).
 CSA_OUT climbed by 7.6 mV/us and reached its top at about 210 us. HIT counted 18
 events and then stayed high for 492 us, because SHAPER_OUT stayed above VTH while
 CSA_OUT sat at its top. After the train the pair brought CSA_OUT back at about
@@ -463,8 +474,11 @@ or trim a channel, and 10 s for a detector without dark current.
 Trim
 ----
 
-The trim sets tau_f to 10 us within 6 %. It is Python product code
-(``rowcharge.trim``), and a tester runs it as follows:
+The trim sets tau_f to 10 us, and the code holds tau_f within 6 % near the temperature
+at which the trim ran. At a held code tau_f rises with temperature (code 12: 9.89 us at
+ss_cold, 12.36 us at ss_hot, trim bench, clean-clone CI of a12b18a), so run the trim at
+the temperature of use. The trim is Python product code (``rowcharge.trim``), and a
+tester runs it as follows:
 
 1. Set MON_EN high. MON then follows CSA_OUT into the pad's 10 pF.
 2. Set a code and wait 75 ms for the servo to settle. A live change from code 0 to 16

@@ -3,7 +3,7 @@
 rowcharge is a one-channel photon-counting readout macro for a CdZnTe X-ray imaging
 sensor, designed on IHP SG13G2 with the 3.3 V sg13_hv devices. Each photon collected
 on the pixel anode (IN) is integrated by a charge-sensitive amplifier (CSA), shaped by
-a CR-RC² shaper that peaks 1 us after the charge arrives, and compared with a
+a CR-RC² shaper that peaks, at tt, about 1 us after the charge arrives, and compared with a
 threshold pin (VTH) by a discriminator that drives HIT. A Krummenacher reset
 discharges the CSA with a trimmable time constant tau_f of 10 us and supplies up to
 5 nA of detector dark current through an asymmetric integrating servo. A
@@ -150,7 +150,10 @@ baseline averaged over 30 us, and searches TRIM[4:0] MSB first, then takes the f
 code or the next one, whichever is nearer. A channel whose target lies
 beyond either end of the DAC raises `OutOfRange` (with every code measured), so that it
 can be binned. On silicon, wait 75 ms after every code change for the MON baseline to
-settle and average 100 decays a code (the datasheet's section "Trim" says why). The CI
+settle and average 100 decays a code (the datasheet's section "Trim" says why). The
+code holds tau_f within 6 % near the temperature at which the trim ran: at a held code
+tau_f rises with temperature (code 12: 9.89 us at ss_cold, 12.36 us at ss_hot, in the
+table above), so run the trim at the temperature of use. The CI
 bench (`benches/trim.py`) starts each code from its settled operating point and takes
 one noise-free decay.
 
