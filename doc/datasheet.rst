@@ -417,11 +417,12 @@ baseline and SHAPER_OUT crossing it at about 2 mV/us (*model* bench, ``make
 model-records``, 2026-12-23, schematic discriminator), the discriminator trips 3 to
 3.4 mV above VTH and releases 6 to 7 mV below its trip point, so a threshold closer
 than 30 mV to the baseline puts the release point within the comparator's offset and
-the noise. Both the offset and the hysteresis fall towards the top of the VTH range, so
-a high threshold for an energy bin should not count on the hysteresis above. This page
-gives no figure there: no run of the project records the trip points at that level (at
-VTH of 2.1 V the discriminator's block bench of the page "Crossings" checks only that
-the hysteresis is positive and that HIT answers within 500 ns). The baseline moves with
+the noise. Both the offset and the hysteresis fall towards the top of the VTH range (a
+discriminator run with VTH at the baseline plus 700 mV, which the project does not
+record, gave smaller figures at every corner), so a high threshold for an energy bin
+should not count on the hysteresis above. This page gives no figure there: at VTH of
+2.1 V the discriminator's block bench of the page "Crossings" checks only that the
+hysteresis is positive and that HIT answers within 500 ns. The baseline moves with
 temperature by about 0.24 mV/K (1.3938 V at 0 C and 1.4109 V at 70 C at tt with 0 nA,
 *extracted*, ``signoff sim signoff/rowcharge.toml baseline --corner tt --samples 0 --at temp=0,70``,
 2026-12-23), so set VTH from a measured baseline at the operating temperature. With the

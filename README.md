@@ -151,9 +151,8 @@ code or the next one, whichever is nearer. A channel whose target lies
 beyond either end of the DAC raises `OutOfRange` (with every code measured), so that it
 can be binned. On silicon, wait 75 ms after every code change for the MON baseline to
 settle and average 100 decays a code (the datasheet's section "Trim" says why). The
-code holds tau_f within 6 % near the temperature at which the trim ran: at a held code
-tau_f rises with temperature (code 12: 9.89 us at ss_cold, 12.36 us at ss_hot, in the
-table above), so run the trim at the temperature of use. The CI
+code holds tau_f within 6 % only near the temperature at which the trim ran, so run the
+trim at the temperature of use (same section). The CI
 bench (`benches/trim.py`) starts each code from its settled operating point and takes
 one noise-free decay.
 
